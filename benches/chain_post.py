@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Decoded bits, integrator margins and supply power of the chain bench."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+# pattern timing, as the deck drives it
+PATTERN = [1, 0, 1, 1]
+DECISIONS = [21e-6, 31e-6, 41e-6, 51e-6]
+FIRST_BIT = 11e-6
+
+# dout must follow a bitclk rise within 1 us
+READ_AFTER = 0.95e-6
+MARGIN_BEFORE = 5e-9
+
+
+def main(folder, supply):
+    table = measure.read_table(folder / "chain.dat", ["time", "v(dout)", "v(valid)", "v(xdut.vint)", "v(xdut.vdump)", "i(vdd)"])
+    time = table["time"]
+
+    errors, read, premature = measure.decode(time, table["v(dout)"], table["v(valid)"], supply, DECISIONS, PATTERN, READ_AFTER, DECISIONS[0])
+    print(f"bit_errors = {errors}")
+    print("bits_read = " + " ".join("x" if bit is None else str(bit) for bit, _ in read))
+    print(f"valid_early = {int(premature)}")
+
+    # integrator against vdump just before each decision, positive when on the right side
+    integrator = table["v(xdut.vint)"] - table["v(xdut.vdump)"]
+    margins = []
+    for index, (edge, bit) in enumerate(zip(DECISIONS, PATTERN)):
+        level = float(measure.np.interp(edge - MARGIN_BEFORE, time, integrator))
+        margin = level if bit else -level
+        margins.append(margin)
+        print(f"integrator{index}_mv = {level * 1e3:.2f}")
+        print(f"margin{index}_mv = {margin * 1e3:.2f}")
+    print(f"margin_mv = {min(margins) * 1e3:.2f}")
+
+    current = -measure.average(time, table["i(vdd)"], FIRST_BIT, DECISIONS[-1])
+    print(f"power_uw = {supply * current * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]))
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"chain_post: {error}")

@@ -1,0 +1,74 @@
+* cmfb: common-mode loop of filter stage 2 in the chain, phase margin from its vcm input
+.param incm=0.9
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
+
+* Mixer frozen for this small-signal run: ph0 held on, the other phases off
+vph0 ph0s 0 {vdd}
+vph1 ph1s 0 0
+vph2 ph2s 0 0
+vph3 ph3s 0 0
+rph0 ph0s ph0 1k
+rph1 ph1s ph1 1k
+rph2 ph2s ph2 1k
+rph3 ph3s ph3 1k
+
+* input at rest through 5 kOhm per side
+vsrc src 0 {incm}
+rsrcp src in1p 5k
+rsrcn src in1n 5k
+
+xstage1 vdd 0 pd in1p in1n o1p o1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
+
+* Loop probe
+* The error amplifier compares sense with vcm symmetrically, so with H = v(sense)/v(vcm2)
+* the loop gain is T = H/(1 - H). The source adds nothing at DC. The stage's layout must
+* keep the net sense labelled for this probe.
+vprobe vcm2 vcm dc 0 ac 1
+xstage2 vdd 0 pd o1p o1n o2p o2n ph0 ph1 ph2 ph3 ib2 vcm2 jamrel_stage
+
+* the detector as stage 2's load, dump held on, where it loads stage 2 most
+vdump_ctrl dump_ctrl 0 {vdd}
+xdetector vdd 0 pd o2p o2n ibd ithr vdump dump_ctrl vint jamrel_detector
+
+* wire loads between blocks, as in the top netlist
+cph0 ph0 0 25f
+cph1 ph1 0 25f
+cph2 ph2 0 25f
+cph3 ph3 0 25f
+cs1p o1p 0 4f
+cs1n o1n 0 4f
+cs2p o2p 0 4f
+cs2n o2n 0 4f
+cvcm vcm 0 20f
+
+.control
+set num_threads=1
+save v(vcm2) v(xstage2.sense) v(o2p) v(o2n) v(vcm)
+op
+let cm_error_mv = 1000*(v(xstage2.sense) - v(vcm2))
+echo "cm_error_mv = $&cm_error_mv"
+
+ac dec 50 100 1g
+let h = v(xstage2.sense)/v(vcm2)
+let loop = h/(1 - h)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+let ugf = -1
+meas ac ugf when loop_db=0 fall=1
+if ugf > 0
+  meas ac phase_at_ugf find loop_deg at=$&ugf
+  let phase_margin_deg = 180 + phase_at_ugf
+  let unity_gain_mhz = ugf/1e6
+  let dc_loop_gain_db = loop_db[0]
+  echo "unity_gain_mhz = $&unity_gain_mhz"
+  echo "dc_loop_gain_db = $&dc_loop_gain_db"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "error: the loop gain never falls through 0 dB"
+end
+.endc
+.end

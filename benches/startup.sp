@@ -1,0 +1,69 @@
+* startup: bias start-up from all nodes at zero, after an enable edge and after a supply ramp
+
+* enable case: supply up, pd falls at 2 us
+vdda vdda 0 {vdd}
+vpda pda 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+rpda pda pdina 1k
+xbiasa vdda 0 pdina ib1a ib2a ibda ithra vcma vdumpa jamrel_bias
+
+* ramp case: pd low, supply rises over 10 us
+vddb vddb 0 pwl(0 0 10u {vdd})
+vpdb pdinb 0 0
+xbiasb vddb 0 pdinb ib1b ib2b ibdb ithrb vcmb vdumpb jamrel_bias
+
+* the blocks the bias feeds, clocks held: ph0 on, dump on, comparator clock low
+vsa ib1a ib1sa 0
+xs1a vdda 0 pdina ina inb s1pa s1na vdda 0 0 0 ib1sa vcma jamrel_stage
+xs2a vdda 0 pdina s1pa s1na s2pa s2na vdda 0 0 0 ib2a vcma jamrel_stage
+xdeta vdda 0 pdina s2pa s2na ibda ithra vdumpa vdda vinta jamrel_detector
+xcmpa vdda 0 pdina 0 vinta vdumpa qa jamrel_comparator
+vina ina 0 0.9
+vinb inb 0 0.9
+
+vsb ib1b ib1sb 0
+xs1b vddb 0 pdinb inc ind s1pb s1nb vddb 0 0 0 ib1sb vcmb jamrel_stage
+xs2b vddb 0 pdinb s1pb s1nb s2pb s2nb vddb 0 0 0 ib2b vcmb jamrel_stage
+xdetb vddb 0 pdinb s2pb s2nb ibdb ithrb vdumpb vddb vintb jamrel_detector
+xcmpb vddb 0 pdinb 0 vintb vdumpb qb jamrel_comparator
+vinc inc 0 0.9
+vind ind 0 0.9
+
+.control
+set num_threads=1
+save i(vsa) i(vsb) v(vcma) v(vdumpa) v(vcmb) v(vdumpb)
+tran 10n 20u uic
+
+* final values over the last microsecond
+meas tran ifa avg i(vsa) from=19u to=20u
+meas tran ifb avg i(vsb) from=19u to=20u
+meas tran vcm_v avg v(vcma) from=19u to=20u
+meas tran vdump_v avg v(vdumpa) from=19u to=20u
+meas tran vcm_peak max v(vcma) from=2u to=20u
+
+* a core that never starts has not settled within the record
+let enable_us = 18
+let ramp_us = 10
+if ifa > 1e-7
+  let deva = abs(i(vsa)/ifa - 1)
+  meas tran ta when deva=0.05 cross=last
+  let enable_us = (ta - 2u)*1e6
+end
+if ifb > 1e-7
+  let devb = abs(i(vsb)/ifb - 1)
+  meas tran tb when devb=0.05 cross=last
+  let ramp_us = (tb - 10u)*1e6
+end
+if ramp_us < 0
+  let ramp_us = 0
+end
+let settle = max(enable_us, ramp_us)
+let ib_ua = ifa*1e6
+echo "ib_ua = $&ib_ua"
+echo "vcm_v = $&vcm_v"
+echo "vcm_peak_v = $&vcm_peak"
+echo "vdump_v = $&vdump_v"
+echo "enable_settle_us = $&enable_us"
+echo "ramp_settle_us = $&ramp_us"
+echo "settle_us = $&settle"
+.endc
+.end

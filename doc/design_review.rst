@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, by working concrete
+cases through it by hand. A second reading of the plan added four cases later. Each row gives the
+failing case, its severity, the fix taken (or the reason for none) and the run that covers it.
+Rows are in the configurations signoff/jamrel.toml (the specification's) and
+signoff/jamrel_review.toml (our own).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot the bias start-up injector and the power-down clamps form a path from vdd to
+       vss for all of power-down, several uA against the 200 nA limit.
+     - serious
+     - The injector has its own series switch driven by the inverse of pd, and its kick
+       signal is a NOR with pd.
+     - powerdown bench at ff_hot (powerdown_current); startup bench at every corner
+       (bias_startup); planted fault bias_startup_switch.
+   * - R2
+     - pd powers the logic and releases its reset at the same instant, and the clock gate can
+       give a runt first pulse, so flops start in arbitrary states.
+     - serious
+     - The clock generator synchronises the fall of pd with two flops, passes clk through a
+       latch-based gate, and releases rst_logic at the second falling edge of clk_logic, about
+       0.48 us after the enable edge.
+     - chain bench, enable 25 ns into a high clk phase; clkgen bench (first_phase_full,
+       first_logic_clock_full, phases_in_order).
+   * - R3
+     - The dump resets the integrator through vdump, a node of tens of kOhm, so a bit's
+       charge carries into the next.
+     - serious
+     - The 5 pF capacitor floats between vint and vdump and the dump switch shorts it
+       locally. vdump is a source follower, because the integrated charge returns through it.
+     - chain bench, the 1 to 0 and 0 to 1 decisions; detector bench (residue_mv).
+   * - R4
+     - A decision integrated during start-up is counted when a bitclk rise falls on the
+       enable edge.
+     - serious
+     - The logic holds dump for 43 cycles and arms its edge detector two cycles later (9 us
+       at 5 MHz), and raises valid with the first decision integrated after that.
+     - chain bench (valid before the first decision counts as an error).
+   * - R5
+     - The next block's gate-bias resistor loads each N-path node and cuts the gain and
+       rejection by 2.6 dB.
+     - serious
+     - Rout is budgeted with every resistor on the node, and the detector loads stage 2 like
+       a stage input.
+     - stage bench (stage1_gain, stage2_gain, rout1_kohm, rout2_kohm); rejection bench.
+   * - R6
+     - The signal at the squarer was 5 dB short with a narrow threshold window, so a 1 after
+       a 0 decodes as 0 at tt.
+     - serious
+     - 5 kOhm of degeneration, a squarer driven near 0.55 of its tail, and the threshold set
+       so that both worst transitions keep 50 mV on the integrator.
+     - chain bench at every corner (decode), with the integrator margin printed for each bit.
+   * - R7
+     - The noise estimate left out the loads, Rcm and Rb.
+     - minor
+     - 5 kOhm of degeneration at the same current, and lvt input devices for their low
+       flicker noise.
+     - noise bench (input_noise, a stretch row).
+   * - R8
+     - The non-overlap gap doubles at ss_cold, and the clock's duty cycle unbalances the
+       paths.
+     - minor
+     - The gap is an RC delay of res_high_po, 2.6 ns at tt and 4.0 ns at ss_cold.
+     - clkgen bench (non_overlap, non_overlap_tt). The duty-cycle record belongs to the
+       model, which is not built yet.
+   * - R9
+     - Detuning was missing from the rejection budget, which then misses the stretch 40 dB
+       at ff_hot.
+     - minor
+     - Under 50 fF on each output node besides the mixer, and Cn of 0.8 pF.
+     - rejection bench at ff_hot; stage bench (output_node_capacitance).
+   * - R10
+     - Budget lines for the clock generator, the logic and the chain bench's run time were
+       low.
+     - minor
+     - Lines raised, the logic runs at 5 MHz with 15 flops, and no planted fault reruns the
+       chain bench.
+     - chain bench (active_power), powerdown bench, CI's own time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The squarer's output depends on the carrier's phase, and the tail of a 1 lasts into a
+       following 0, so a 0 after a 1 decodes or fails with the phase, and one phase is tried.
+     - serious
+     - dump is held until about 2.5 us after each bit edge, so the tail is not integrated,
+       and the threshold is set for the 7.5 us window.
+     - chain bench at 37 degrees (decode) and at 82 degrees, 45 degrees further
+       (decode_other_phase).
+   * - S2
+     - Only one filter stage is drawn and extracted, so a fault in the wiring between the two
+       stages or along the phase lines would pass every row.
+     - serious
+     - The drawn block is jamrel_filter, both stages with their inter-stage and phase wiring,
+       and its extracted netlist serves the rejection, model and chain benches.
+     - not built yet; listed as open.
+   * - S3
+     - The DC gain within a stage amplifies the input pair's offset, so at ss_cold one output
+       sits high enough to turn its mixer switch off.
+     - serious
+     - vcm is 0.6 V instead of 0.75 V and the switches are lvt, so Ron stays under 3 kOhm at
+       200 mV above vcm at ss_cold.
+     - stage bench (switch_ron, switch_ron_offset); rejection over mismatch at ss_cold
+       (rejection_mismatch).
+   * - S4
+     - A supply ramp with pd already low leaves the clock generator and the logic without a
+       reset, so valid can rise at once with a random dout.
+     - serious
+     - A power-on reset in the clock generator, ORed with pd for every flop and latch, that
+       draws no current once charged.
+     - clkgen bench (power_on_reset_held, power_on_phase_order).

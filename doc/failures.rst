@@ -1,0 +1,316 @@
+Design failures
+===============
+
+Each note gives the symptom, its cause, the fix and the run that showed it. Runs are
+`signoff sim` of one bench at one corner, on the schematic, unless a note says otherwise.
+
+Bias: vdump far above its window
+--------------------------------
+Symptom
+   vdump sat at 1.33 V at tt, above the 1.05 V that the integrator's swing allows at ss_cold.
+Cause
+   The vdump follower was a plain pfet_01v8. At 1 uA its Vsg is about 1 V, far more than the
+   0.5 V that the first cut assumed.
+Fix
+   A pfet_01v8_lvt follower with its body on its source. Its Vsg falls with temperature while
+   the resistor tap rises, so vdump stays between 0.76 and 0.93 V over the corners.
+Run
+   ``signoff sim signoff/jamrel.toml startup --corner tt`` (vdump_v = 1.334 before, 0.847 after).
+
+Bias: core current 14% low
+--------------------------
+Symptom
+   1.0 uA was wanted per branch and 0.857 uA came out at tt.
+Cause
+   The 4:1 core runs in moderate inversion, where the Vgs difference is larger than ln(4) n Ut.
+Fix
+   Rs shortened from 55 um to 47 um of res_high_po.
+Run
+   ``signoff sim signoff/jamrel.toml startup --corner tt`` (ib_ua = 0.857 before, 1.004 after).
+
+Control logic: first counted edge close to the arming time
+----------------------------------------------------------
+Symptom
+   In an Icarus run of jamrel_ctrl with a 45-cycle hold, the edge detector armed 0.4 us before
+   the first counted bitclk rise was seen, so a reset released 0.4 us later would have missed
+   bit 0.
+Cause
+   The 9 us hold was counted from reset release, which itself comes about 0.6 us after the
+   enable edge, and the synchroniser adds two to three clock cycles.
+Fix
+   The hold is 43 cycles and arming takes two more, 9 us in all at 5 MHz, which leaves about
+   0.8 us of margin.
+Run
+   Icarus simulation of rtl/jamrel_ctrl.sv with reset released 0.65 us after the enable edge
+   (a scratch testbench, not kept; the logic bench is still to come).
+
+Bias: vcm overshoot after enable at ff_hot
+------------------------------------------
+Symptom
+   vcm rose to 1.32 V about 0.3 us after the enable edge at ff_hot, against 0.73 V final, and
+   the filter stages' outputs followed it.
+Cause
+   The start-up injector (0.42/1) pulled the pmos gates far down while the sense node was still
+   charging its 72 fF, so every mirror ran at several times its current for a few hundred ns.
+Fix
+   A weaker injector (0.42/4) and a 32 fF sense capacitor. The peak is now 0.76 V and the core
+   settles faster (0.38 us instead of 1.42 us at ff_hot).
+Run
+   ``signoff sim signoff/jamrel.toml startup --corner ff_hot`` (vcm_peak_v = 1.319 before,
+   0.759 after), with the real stages, detector and comparator as loads.
+
+Filter stage: outputs latched near vss
+--------------------------------------
+Symptom
+   Both outputs sat at 56 mV at tt.
+Cause
+   A 3/2 load mirrored from a 0.5/2 diode gave 2.28 uA instead of 3.75 uA. The kit's
+   narrow-width effect breaks ratios between devices of unequal width.
+Fix
+   Every mirrored device is built of identical fingers (nmos 0.6/0.35, fixed loads 0.5/4,
+   common-mode loads 0.5/0.5).
+Run
+   Operating point of one stage at tt, run by hand with ngspice (scratch deck, not kept).
+
+Filter stage: output node capacitance
+-------------------------------------
+Symptom
+   78 fF on each output node besides the mixer, 17 fF of it the Miller capacitance of the
+   next stage's gate.
+Cause
+   No cascode on the input devices, a large switch, and Rb in one piece.
+Fix
+   Cascoded inputs, Rb and Rcm in four segments and a 2.5/0.15 switch. The node still carries
+   63 fF against the 50 fF rule, so the row stays open.
+Run
+   ``signoff sim signoff/jamrel_review.toml stage --corner tt`` (cout1_ff = 63.3).
+
+Filter stage: common-mode loop with 7 degrees of phase margin
+-------------------------------------------------------------
+Symptom
+   The cmfb bench gave 7 degrees at tt.
+Cause
+   The mirror and sense poles sat below the loop's 15 MHz unity gain.
+Fix
+   540 kOhm of degeneration in the error amplifier (loop gm near 6 uS) and short mirror
+   fingers. 75 degrees at tt, 57 at ss_cold.
+Run
+   ``signoff sim signoff/jamrel.toml cmfb --corner tt``.
+
+Filter stage: common-mode loop dead at ss_cold
+----------------------------------------------
+Symptom
+   The output common mode sat 301 mV below vcm at ss_cold.
+Cause
+   An nmos error amplifier with vcm at 0.533 V starved its tails.
+Fix
+   An lvt 16/1 pair in deep weak inversion.
+Run
+   ``signoff sim signoff/jamrel.toml cmfb --corner ss_cold``.
+
+Filter stage: noise 44.5 nV/rtHz
+--------------------------------
+Symptom
+   The noise estimate was 44.5 nV/rtHz at tt, with 16.7 nV/rtHz of flicker noise at 5 MHz
+   from the regular nmos input devices.
+Cause
+   The kit's flicker noise for nfet_01v8 is high even at 5 MHz.
+Fix
+   lvt input devices, replica and sinks (36.0 nV/rtHz). The stretch row of 30 nV/rtHz is still
+   missed. The input device's thermal noise alone is 15.9 nV/rtHz per side.
+Run
+   ``signoff sim signoff/jamrel.toml noise --corner tt``.
+
+Filter stage: outputs at the rail after enable
+----------------------------------------------
+Symptom
+   For about 2 us after the enable edge the outputs went to the rail and kicked stage 2, which
+   then took 8 to 10 us to settle.
+Cause
+   The loads came up before the input gates, which charge through Rb and Cc.
+Fix
+   The load sink's gate follows the replica through a matching RC, so both come up together
+   (settled in about 7 us).
+Run
+   Enable transients of two stages at tt, run by hand with ngspice (scratch decks, not kept).
+
+Filter stage: mixer switch Ron at ss_cold
+-----------------------------------------
+Symptom
+   2.82 kOhm with the output 200 mV above vcm at ss_cold, against 3 kOhm.
+Cause
+   A 2 um lvt switch.
+Fix
+   2.5 um (2.15 kOhm).
+Run
+   ``signoff sim signoff/jamrel_review.toml stage --corner ss_cold``.
+
+Clock generator: flops out of reset set
+---------------------------------------
+Symptom
+   rst_logic was released 1.4 ns after pd fell and ph1 came first.
+Cause
+   The master latch cleared through a NOR, so it held a 1 while the clock was high.
+Fix
+   The master clears through a NAND driven by the inverted reset.
+Run
+   ``signoff sim signoff/jamrel_review.toml clkgen --corner tt`` (rst_release_us = 0.00136,
+   enable_phase_order = 0 before the fix).
+
+Clock generator: gap too small
+------------------------------
+Symptom
+   1.33 ns of non-overlap at tt.
+Cause
+   60 um of res_high_po in the delay.
+Fix
+   250 um, giving 2.57, 3.97 and 1.81 ns at tt, ss_cold and ff_hot.
+Run
+   ``signoff sim signoff/jamrel_review.toml clkgen`` at each corner.
+
+Clock generator: over its current line
+--------------------------------------
+Symptom
+   6.66 uA at tt against a 4.8 uA line.
+Cause
+   A non-overlap window gate switching at 20 MHz, and synchroniser and reset-counter flops
+   clocked all the time.
+Fix
+   Each phase is gated by the undelayed clock and the divider runs on an RC-delayed copy, and
+   the synchroniser and counter clocks stop once their work is done (5.54 uA, of which the
+   phase and logic-clock loads take 4.05 uA).
+Run
+   ``signoff sim signoff/jamrel_review.toml clkgen --corner tt`` (run_current_ua).
+
+Clock generator: simulation abort at ss_cold
+--------------------------------------------
+Symptom
+   BSIM4 stopped with "Pclm is not positive" at ss, 0 C.
+Cause
+   pfet_01v8 and pfet_01v8_hvt at W = 0.42 um with L of 8 um or more.
+Fix
+   W = 0.55 um for the power-on reset's long devices.
+Run
+   Direct ngspice runs of the clock generator at ss_cold (scratch decks, not kept).
+
+Comparator: 6 mV of hysteresis
+------------------------------
+Symptom
+   The flip point was +4.5 mV on the up-ramp and -1.5 mV on the down-ramp without mismatch.
+Cause
+   The NAND latch loaded the StrongARM outputs with a capacitance that depends on its state.
+Fix
+   Equal inverter buffers between the StrongARM and the latch.
+Run
+   ``signoff sim signoff/jamrel.toml comparator --corner tt --samples 0``.
+
+Detector: 0 bits ended near zero
+--------------------------------
+Symptom
+   A 0 ended near 0 mV instead of about -100 mV.
+Cause
+   The ithr port was not connected inside the detector.
+Fix
+   The mirror's diode node is the ithr port.
+Run
+   ``signoff sim signoff/jamrel_review.toml detector --corner tt``.
+
+Detector: squarer in triode at ss_cold
+--------------------------------------
+Symptom
+   The upper quad left saturation at ss_cold.
+Cause
+   pfet_01v8 needs 1.0 to 1.2 V of Vsg at 0.2 uA in strong inversion, so a 3/12 mirror put its
+   diode node at 0.42 V.
+Fix
+   A mirror in weak inversion.
+Run
+   ``signoff sim signoff/jamrel_review.toml detector --corner ss_cold``.
+
+Detector: 131 mV residue at ss_cold
+-----------------------------------
+Symptom
+   The integrator kept 131 mV after a dump at ss_cold.
+Cause
+   Near 0.82 V both a pfet (1 V threshold) and a body-biased nfet are off.
+Fix
+   An lvt nfet dump switch.
+Run
+   ``signoff sim signoff/jamrel_review.toml detector --corner ss_cold`` (residue_mv).
+
+Detector: offset of the squarer is first order
+----------------------------------------------
+Symptom
+   With no signal the integrator drifted 31 mV sigma over a 0 bit (30 seeds at tt).
+Cause
+   A Gilbert cell's output carries half its tail current times the upper quad's mismatch.
+   The plan took it as second order.
+Fix
+   3/1 quad devices (17 mV sigma). The worst seed's transitions still keep 46 to 50 mV.
+   The extra gate area doubles the load on stage 2 (41 fF per side against 20 fF), so the
+   case stays open.
+Run
+   ``signoff sim signoff/jamrel_review.toml detector --corner tt --samples 30``.
+
+Bias: threshold current four times too high
+-------------------------------------------
+Symptom
+   The detector needs ithr at 0.056 of ibd, and the bias delivered 0.25.
+Cause
+   The bias was written before the detector's tail current was known.
+Fix
+   18 units in series (56 nA at tt).
+Run
+   Operating point of the bias with diode loads, run by hand with ngspice (scratch deck,
+   not kept), then ``signoff sim signoff/jamrel_review.toml detector`` at each corner.
+
+Chain: the logic's state jumped at a clock edge
+-----------------------------------------------
+Symptom
+   In the chain at tt, valid rose before the first decision, dump stayed high over most bits,
+   and three bits were wrong. A run of the clock generator, power gate and logic alone showed
+   every flop of the logic clearing in one 1.3 ns time step at a falling edge of clk_logic,
+   with rst_logic low and vdd_logic at 1.76 V.
+Cause
+   Trapezoidal integration at reltol 1e-3 with steps of up to 10 ns. The same run at reltol
+   1e-4, or with Gear integration at 1e-3, keeps every flop's state.
+Fix
+   The chain and powerdown benches use Gear integration at reltol 1e-3.
+Run
+   ``signoff sim signoff/jamrel.toml chain --corner tt`` (bit_errors = 3, valid_early = 1),
+   and the same logic blocks alone for 14 us, run by hand with ngspice three ways (scratch
+   decks, not kept).
+
+Bias: start-up over 3 us at ss_cold
+-----------------------------------
+Symptom
+   With the real blocks as loads the bias took 3.19 us to settle at ss_cold, against the
+   3 us row.
+Cause
+   The 18-unit series stack that made ithr put about 1.2 pF more gate capacitance on the
+   mirror line.
+Fix
+   ithr comes from one 1/16 pmos, with the same ratio over corners (0.055 to 0.057) and a
+   sixteenth of the gate area. Start-up is 0.93 us at ss_cold.
+Run
+   ``signoff sim signoff/jamrel.toml startup --corner ss_cold`` (settle_us = 3.188 before,
+   0.930 after).
+
+Chain: the logic's state still jumped with Gear integration
+-----------------------------------------------------------
+Symptom
+   With Gear integration at reltol 1e-3 the chain at tt still failed three bits: dout and
+   valid rose together 4.48 us into the run, during the hold, and dump stayed high over bit 0.
+   The analog path was right (a 0 ended 77 mV below vdump and a 1 206 mV above). The same
+   deck stopped at 6 us kept every flop's state, so the jump depended on the time steps taken.
+Cause
+   The kit's standard-cell netlists give no drain or source junctions, so some internal nodes
+   of the flops carry almost no capacitance and the solution can jump between states over one
+   long step.
+Fix
+   The generator of the logic's netlist adds junction areas and perimeters to every transistor
+   of the kit cells it copies, by the PDK's rule of thumb (0.29 um of diffusion per side).
+Run
+   ``signoff sim signoff/jamrel.toml chain --corner tt`` (bit_errors = 3, valid_early = 1),
+   and the same deck cut to 6 us at four integration settings, run by hand with ngspice
+   (scratch decks, not kept).

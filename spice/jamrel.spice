@@ -1,0 +1,40 @@
+* jamrel: the macro, its blocks and the wiring between them
+.subckt jamrel vdd vss inp inn clk bitclk pd dout valid
+
+xbias vdd vss pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
+xclkgen vdd vss pd clk ph0 ph1 ph2 ph3 clk_logic rst_logic jamrel_clkgen
+xstage1 vdd vss pd inp inn s1p s1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
+xstage2 vdd vss pd s1p s1n s2p s2n ph0 ph1 ph2 ph3 ib2 vcm jamrel_stage
+xdetector vdd vss pd s2p s2n ibd ithr vdump dump vint jamrel_detector
+xcomparator vdd vss pd bitclk vint vdump cmp jamrel_comparator
+xpgate vdd vss pd rst_logic vdd_logic dump_logic dump dout_logic dout valid_logic valid jamrel_pgate
+xctrl vdd_logic vss clk_logic rst_logic bitclk cmp dump_logic dout_logic valid_logic jamrel_ctrl
+
+* wire loads between blocks, estimated until the macro is drawn
+* phase lines: clkgen to both stages, about 150 um of met2 each
+cph0 ph0 vss 25f
+cph1 ph1 vss 25f
+cph2 ph2 vss 25f
+cph3 ph3 vss 25f
+* filter outputs: stages abut, so a short stub counts against the 50 fF node budget
+cs1p s1p vss 4f
+cs1n s1n vss 4f
+cs2p s2p vss 4f
+cs2n s2n vss 4f
+* bias lines
+cib1 ib1 vss 10f
+cib2 ib2 vss 10f
+cibd ibd vss 10f
+cithr ithr vss 10f
+cvcm vcm vss 20f
+cvdump vdump vss 15f
+* slicer and logic
+cvint vint vss 5f
+ccmp cmp vss 10f
+cclk_logic clk_logic vss 15f
+crst_logic rst_logic vss 15f
+cdump dump vss 10f
+cdout dout vss 5f
+cvalid valid vss 5f
+
+.ends jamrel

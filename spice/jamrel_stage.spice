@@ -1,0 +1,168 @@
+* jamrel_stage: N-path filter stage, pseudo-differential gm stage into a four-path mixer
+
+.subckt jamrel_stage vdd vss pd inp inn outp outn ph0 ph1 ph2 ph3 ibias vcm
+
+* Every NMOS that follows ibias is built of 0.6/0.35 fingers at 0.5 uA each, because
+* the kit's narrow-width effect breaks current ratios between unequal finger widths.
+* The input family is lvt: the kit gives it about a twentieth of the regular device's
+* flicker noise at 5 MHz.
+
+* Power-down inverter
+* 0.42/0.25: minimum width, long enough to keep leakage low
+xpd_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Replica of one side
+* ibias is the cascode gate and replica_gate the input gate bias. The drop across the
+* 300 kOhm string puts the replica at the same drain voltage as the input devices.
+xreplica_drop ibias replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=300.1
+* 2 fingers each: 1 uA at one fifth of a side
+xreplica_cascode replica_gate ibias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+xreplica replica_mid replica_gate replica_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+* 25 kOhm: five times the degeneration
+xreplica_res replica_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52
+
+* Input coupling and gate bias
+* 22.2 x 22.2 um: 1 pF, 32 kOhm at 5 MHz
+xcouple_p gate_p inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcouple_n gate_n inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* MIM bottom plate, 12 aF/um2
+cbottom_couple_p inp vss 5.9f
+cbottom_couple_n inn vss 5.9f
+* Rb 360 kOhm in four segments, so the model spreads the poly capacitance along the line
+xbias_p1 gate_p bias_p1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_p2 bias_p1 bias_p2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_p3 bias_p2 bias_p3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_p4 bias_p3 replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_n1 gate_n bias_n1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_n2 bias_n1 bias_n2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_n3 bias_n2 bias_n3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_n4 bias_n3 replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+
+* Input pair
+* 10 fingers (6/0.35): gm near 100 uS at 5 uA, 3.8 mV offset sigma per device
+xinput_p drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=10 mult=10
+xinput_n drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=10 mult=10
+* 5 kOhm degeneration: effective gm near 64 uS with the body effect
+xdegen_p source_p vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xdegen_n source_n vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+* Cascodes remove the Miller load that the gate puts on the previous stage
+* 10 fingers: the replica cascode's density, input drains near 0.18 V
+xcascode_p outn ibias drain_p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=10 mult=10
+xcascode_n outp ibias drain_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=10 mult=10
+
+* Load bias branch
+* The sink sees replica_gate through the same RC as the input gates see it through Rb
+* and Cc, so the loads and the input devices come up together after an enable edge.
+* Without it the loads win for about 2 us, and the output swing kicks the next stage's
+* gates through its coupling capacitors.
+xload_delay_1 replica_gate load_delay_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xload_delay_2 load_delay_1 load_delay_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xload_delay_3 load_delay_2 load_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+* bottom plate on vss
+xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 2 fingers each with 25 kOhm: 1 uA, two fingers so the fixed loads match the input pair
+xload_sink_cascode pbias ibias load_sink_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+xload_sink load_sink_mid load_gate load_sink_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+xload_sink_res load_sink_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52
+* Fixed loads are 0.5/4 fingers at 0.25 uA: gm/I near 7.5 for low load noise
+xload_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+
+* Fixed loads
+* 15 fingers: 3.75 uA, three quarters of the side current
+xload_p outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15
+xload_n outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15
+
+* Common-mode sense
+* Rcm 360 kOhm in four segments: part of Rout, and a differential virtual ground at sense
+xsense_p1 outp sense_p1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_p2 sense_p1 sense_p2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_p3 sense_p2 sense_p3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_p4 sense_p3 sense vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_n1 outn sense_n1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_n2 sense_n1 sense_n2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_n3 sense_n2 sense_n3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsense_n4 sense_n3 sense vss sky130_fd_pr__res_high_po w=0.35 l=90
+
+* Error amplifier
+* The pair is degenerated to bring the loop gm near 6 uS while the common-mode loads
+* keep their full range, which leaves the output common mode as the dominant pole.
+* 1 finger with 50 kOhm per side: 0.5 uA
+xtail_sense tail_sense replica_gate tail_sense_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xtail_sense_res tail_sense_source vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+xtail_ref tail_ref replica_gate tail_ref_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xtail_ref_res tail_ref_source vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+* lvt 16/1: deep weak inversion for the lowest source-gate drop, because vcm is near
+* 0.53 V at ss_cold and the tails then have less than 0.1 V. 1.4 mV offset sigma
+xerror_sense error_sense sense tail_sense vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xerror_ref cmfb vcm tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 540 kOhm between the sources
+xerror_degen tail_sense tail_ref vss sky130_fd_pr__res_high_po w=0.35 l=540.9
+* Diodes are 2 fingers of 0.5/0.5 at 0.25 uA each: short, so the mirror pole sits well
+* above the loop's unity gain, and a low source-gate drop for the pair at ss_cold
+xerror_load_sense error_sense error_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xerror_load_ref cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+
+* Common-mode loads
+* 5 fingers: 1.25 uA, a quarter of the side current
+xcmfb_p outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
+xcmfb_n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
+
+* Four-path mixer
+* lvt 2.5/0.15: Ron near 1.3 kOhm at ss_cold with the output 130 mV above vcm, and under
+* 3 kOhm at 200 mV, which covers 3 sigma of input offset
+* 14 x 14 um halves: 0.4 pF each, drawn anti-parallel so both sides see one bottom plate
+xswitch_0p outp ph0 plate_0p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xswitch_0n outn ph0 plate_0n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpath_0a plate_0p plate_0n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xpath_0b plate_0n plate_0p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xswitch_1p outp ph1 plate_1p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xswitch_1n outn ph1 plate_1n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpath_1a plate_1p plate_1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xpath_1b plate_1n plate_1p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xswitch_2p outp ph2 plate_2p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xswitch_2n outn ph2 plate_2n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpath_2a plate_2p plate_2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xpath_2b plate_2n plate_2p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xswitch_3p outp ph3 plate_3p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xswitch_3n outn ph3 plate_3n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpath_3a plate_3p plate_3n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xpath_3b plate_3n plate_3p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* MIM bottom plates, 12 aF/um2
+cbottom_0p plate_0p vss 2.35f
+cbottom_0n plate_0n vss 2.35f
+cbottom_1p plate_1p vss 2.35f
+cbottom_1n plate_1n vss 2.35f
+cbottom_2p plate_2p vss 2.35f
+cbottom_2n plate_2n vss 2.35f
+cbottom_3p plate_3p vss 2.35f
+cbottom_3n plate_3n vss 2.35f
+
+* Power-down clamps
+* Plates are clamped too, so the path capacitors start every enable empty
+* 0.42/0.25: minimum width, low leakage and junction load
+xclamp_bias ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_pbias pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_cmfb cmfb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_error error_sense pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_outp outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_outn outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_0p plate_0p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_0n plate_0n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_1p plate_1p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_1n plate_1n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_2p plate_2p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_2n plate_2n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_3p plate_3p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_3n plate_3n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Wire loads, estimated until the layout exists
+cwire_outp outp vss 10f
+cwire_outn outn vss 10f
+cwire_sense sense vss 5f
+cwire_ph0 ph0 vss 10f
+cwire_ph1 ph1 vss 10f
+cwire_ph2 ph2 vss 10f
+cwire_ph3 ph3 vss 10f
+
+.ends jamrel_stage
