@@ -31,8 +31,9 @@ set wr_singlescale
 set wr_vecnames
 save v(dout) v(valid) v(xdut.vint) v(xdut.vdump) i(vdd)
 * Gear at reltol 1e-3: trapezoidal integration at 1e-3 let the logic's latches jump state
-* at a clock edge, and trapezoidal at 1e-4 costs half as much time again as Gear at 1e-3.
-option reltol=1e-3 method=gear
+* at a clock edge. chgtol 1 fC: the default 10 fC is more than the charge on a standard-cell
+* node, so steps across clk_logic's edges went unchecked and the counter's flops raced.
+option reltol=1e-3 method=gear chgtol=1e-15
 tran 10n 52.5u
 wrdata chain.dat v(dout) v(valid) v(xdut.vint) v(xdut.vdump) i(vdd)
 .endc

@@ -24,7 +24,9 @@ def main(folder, supply):
 
     errors, read, premature = measure.decode(time, table["v(dout)"], table["v(valid)"], supply, DECISIONS, PATTERN, READ_AFTER, DECISIONS[0])
     print(f"bit_errors = {errors}")
-    print("bits_read = " + " ".join("x" if bit is None else str(bit) for bit, _ in read))
+    for index, (bit, flag) in enumerate(read):
+        print(f"bit{index} = {-1 if bit is None else bit}")
+        print(f"valid{index} = {-1 if flag is None else flag}")
     print(f"valid_early = {int(premature)}")
 
     # integrator against vdump just before each decision, positive when on the right side

@@ -68,7 +68,9 @@ if ugf > 0
   echo "dc_loop_gain_db = $&dc_loop_gain_db"
   echo "phase_margin_deg = $&phase_margin_deg"
 else
-  echo "error: the loop gain never falls through 0 dB"
+  * a loop whose gain never reaches 0 dB has no phase margin to print, and its row fails
+  let dc_loop_gain_db = loop_db[0]
+  echo "dc_loop_gain_db = $&dc_loop_gain_db"
 end
 .endc
 .end

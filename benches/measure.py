@@ -45,15 +45,19 @@ def tone_amplitude(time, signal, frequency, start, stop):
 
     The window must hold whole cycles of the tone and of everything else in the signal,
     because no taper is applied."""
-    inside = window(time, start, stop)
-    t, x = time[inside], signal[inside]
-    steps = np.diff(t)
-    if len(t) < 16 or np.max(np.abs(steps - steps.mean())) > 1e-3 * steps.mean():
+    window(time, start, stop)
+    steps = np.diff(time)
+    step = float(np.median(steps))
+    if len(time) < 16 or np.max(np.abs(steps - step)) > 1e-3 * step:
         raise MeasureError("tone_amplitude needs at least 16 uniform samples (linearize the record)")
 
-    # drop the closing sample so that the window spans whole cycles once
-    t, x = t[:-1], x[:-1]
-    cycles = frequency * (t[-1] + steps.mean() - t[0])
+    # exactly the samples that span the window once, counted rather than compared in time
+    count = int(round((stop - start) / step))
+    first = int(round((start - time[0]) / step))
+    if count < 16 or first + count > len(time):
+        raise MeasureError(f"the window {start:g} to {stop:g} s holds too few samples")
+    t, x = time[first:first + count], signal[first:first + count]
+    cycles = frequency * count * step
     if abs(cycles - round(cycles)) > 0.01:
         raise MeasureError(f"{frequency:g} Hz makes {cycles:.3f} cycles in the window, not a whole number")
     bin_value = np.sum(x * np.exp(-2j * math.pi * frequency * (t - t[0])))

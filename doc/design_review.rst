@@ -125,7 +125,9 @@ Second review
      - vcm is 0.6 V instead of 0.75 V and the switches are lvt, so Ron stays under 3 kOhm at
        200 mV above vcm at ss_cold.
      - stage bench (switch_ron, switch_ron_offset); rejection over mismatch at ss_cold
-       (rejection_mismatch).
+       (rejection_mismatch). A wider case is still open: the output common mode itself
+       strays by up to 600 mV at 3 sigma (common_mode_mismatch), which the review did not
+       foresee.
    * - S4
      - A supply ramp with pd already low leaves the clock generator and the logic without a
        reset, so valid can rise at once with a random dout.

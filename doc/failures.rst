@@ -314,3 +314,67 @@ Run
    ``signoff sim signoff/jamrel.toml chain --corner tt`` (bit_errors = 3, valid_early = 1),
    and the same deck cut to 6 us at four integration settings, run by hand with ngspice
    (scratch decks, not kept).
+
+Filter stage: output common mode far from vcm under mismatch
+------------------------------------------------------------
+Symptom
+   Over 30 fixed-seed mismatch samples at tt the stage-2 output common mode sat between
+   -516 and +278 mV from vcm (206 mV sigma), and in two samples the common-mode loop had no
+   gain left at all.
+Cause
+   The replica and the load sink are two 0.6/0.35 lvt fingers each. Their threshold mismatch
+   moves the input devices' current and the fixed loads' current together on both sides,
+   by about 0.45 and 0.4 uA sigma, and the loop takes up only a quarter of the load current
+   with 8 to 22 dB of DC loop gain.
+Fix
+   Not found yet. Giving the loop half of the load current (10 fingers in place of 5, with the
+   fixed loads cut to 10) left the DC loop gain where it was, because the short common-mode
+   loads set the output resistance, and cut the phase margin at ss_cold to 39 degrees, so it
+   was taken back. Larger replica and sink devices at the same current density would cost
+   about 6 uA per stage, which the active power limit does not leave. The row
+   common_mode_mismatch stays open.
+Run
+   ``signoff sim signoff/jamrel_review.toml cmfb --corner tt --samples 30`` (mean and 3 sigma
+   from -637 to +599 mV); the half-share attempt with ``signoff sim signoff/jamrel.toml cmfb``
+   at each corner (phase margin 53, 39 and 55 degrees).
+
+Rejection measurement: window one sample short
+----------------------------------------------
+Symptom
+   The unit test with a known 40.00 dB ratio read 40.03 dB.
+Cause
+   The DFT window was chosen by comparing sample times with its ends, so rounding in the time
+   column could leave it one sample short, and the 5.02 MHz tone leaked into the 7 MHz bin.
+Fix
+   The window is counted in samples from its start.
+Run
+   ``make test`` (tests/test_posts.py, test_rejection_post_known_answer).
+
+Chain: the hold counter skipped counts
+--------------------------------------
+Symptom
+   With junctions on the kit cells and Gear integration at reltol 1e-3, the chain at tt still
+   failed three bits on a clean clone. A run of the same deck at tt with the counter's flops
+   saved showed the hold counter step 4 to 7, 9 to 11, 15 to 17, 19 to 21 and 24 to 27, so
+   the hold ended 1.4 us early. The logic blocks alone, with the same settings, counted
+   correctly; the two runs differ in the analog blocks and so in the time steps taken.
+Cause
+   Each skip is a flop that took the value that its own or a neighbour's new output gave,
+   that is, a race through the flops within one time step at a rising edge of clk_logic.
+   The step control did not watch the cells' nodes: ngspice takes reltol times the larger of
+   a node's charge and chgtol as the charge tolerance, and the default chgtol of 10 fC is
+   more than the 1 to 3 fC on a standard-cell node. The cut runs below show that a finer
+   charge tolerance removes the skips; this reading of the step control was not traced in
+   ngspice's source.
+Fix
+   The chain bench sets chgtol to 1 fC. The same 9 us cut at tt then counts without a skip,
+   as it also does with trapezoidal integration at reltol 1e-4 and with chgtol at 2 or 3 fC.
+   The whole chain run then takes 110 to 113 minutes of one core in place of 40, and every
+   corner decodes.
+Run
+   The chain deck at tt cut to 9 us, run by hand with ngspice with each count bit saved, at
+   Gear 1e-3 (five skips), Gear 1e-3 with chgtol 1 fC (none) and trapezoidal 1e-4 (none)
+   (scratch decks, not kept); CI's ``signoff run signoff/jamrel.toml`` before the fix
+   (decode_tt: 3 bits); after it, ``signoff sim signoff/jamrel.toml chain`` at tt, ss_cold
+   and ff_hot and ``signoff sim signoff/jamrel_review.toml chain --corner tt --at phase=82``
+   (bit_errors = 0 in each).

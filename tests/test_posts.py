@@ -1,0 +1,97 @@
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+
+
+def run_post(script, folder, supply="1.8"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=supply)
+    done = subprocess.run([sys.executable, str(BENCHES / script)], env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def write_chain(folder, bits, current=-36e-6, early_valid=False):
+    time = np.arange(0, 52.5e-6, 5e-9)
+    dout = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    vdump = np.full_like(time, 0.85)
+    vint = vdump.copy()
+    for index, bit in enumerate(bits):
+        dout[time >= 21.5e-6 + index * 10e-6] = 1.8 * bit
+        ramp = (time > 12.5e-6 + index * 10e-6) & (time < 21e-6 + index * 10e-6)
+        vint[ramp] += (0.3 if [1, 0, 1, 1][index] else -0.1) * (time[ramp] - time[ramp][0]) / 8.5e-6
+    valid[time >= 21.5e-6] = 1.8
+    if early_valid:
+        valid[(time > 3e-6) & (time < 4e-6)] = 1.8
+    supply = np.full_like(time, current)
+    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) i(vdd)\n"
+    rows = np.column_stack([time, dout, valid, vint, vdump, supply])
+    (folder / "chain.dat").write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_chain_post_clean(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1])
+    code, figures, _ = run_post("chain_post.py", tmp_path)
+    assert code == 0
+    assert figures["bit_errors"] == 0
+    assert figures["power_uw"] == 64.8
+    assert figures["margin0_mv"] > 250 and figures["margin1_mv"] > 80
+
+
+def test_chain_post_wrong_bit_and_sign(tmp_path):
+    write_chain(tmp_path, [1, 1, 1, 1])
+    code, figures, _ = run_post("chain_post.py", tmp_path)
+    assert code == 0 and figures["bit_errors"] == 1 and figures["bit1"] == 1
+
+
+def test_chain_post_power_scales_with_supply(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], current=-18e-6)
+    _, figures, _ = run_post("chain_post.py", tmp_path, supply="1.62")
+    assert math.isclose(figures["power_uw"], 29.16, rel_tol=1e-3)
+
+
+def test_chain_post_early_valid(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], early_valid=True)
+    _, figures, _ = run_post("chain_post.py", tmp_path)
+    assert figures["bit_errors"] == 1 and figures["valid_early"] == 1
+
+
+def test_chain_post_missing_file(tmp_path):
+    code, figures, error = run_post("chain_post.py", tmp_path)
+    assert code != 0 and "bit_errors" not in figures and "chain.dat" in error
+
+
+def test_chain_post_missing_supply(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1])
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    environment.pop("SIGNOFF_VDD", None)
+    done = subprocess.run([sys.executable, str(BENCHES / "chain_post.py")], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_rejection_post_known_answer(tmp_path):
+    time = np.arange(9e-6, 60.5e-6, 1e-9)
+    out1 = 16e-3 * np.sin(2 * math.pi * 5.02e6 * time) + 1.6e-3 * np.sin(2 * math.pi * 7e6 * time)
+    out2 = 125e-3 * np.sin(2 * math.pi * 5.02e6 * time) + 1.25e-3 * np.cos(2 * math.pi * 7e6 * time)
+    rows = np.column_stack([time, out1, out2])
+    (tmp_path / "rejection.dat").write_text("time out1 out2\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    code, figures, _ = run_post("rejection_post.py", tmp_path)
+    assert code == 0
+    assert math.isclose(figures["rejection1_db"], 20.0, abs_tol=0.01)
+    assert math.isclose(figures["rejection_db"], 40.0, abs_tol=0.01)
+    assert math.isclose(figures["gain2_db"], 20 * math.log10(125 / 2), abs_tol=0.01)
+
+
+def test_rejection_post_garbled(tmp_path):
+    (tmp_path / "rejection.dat").write_text("time out1 out2\n1e-6 0.1 nan\n2e-6 0.2 0.1\n")
+    code, figures, _ = run_post("rejection_post.py", tmp_path)
+    assert code != 0 and "rejection_db" not in figures
