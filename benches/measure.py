@@ -45,7 +45,7 @@ def tone_amplitude(time, signal, frequency, start, stop):
 
     The window must hold whole cycles of the tone and of everything else in the signal,
     because no taper is applied."""
-    window(time, start, stop)
+    window(time, start, stop)  # only its check that the window lies within the record
     steps = np.diff(time)
     step = float(np.median(steps))
     if len(time) < 16 or np.max(np.abs(steps - step)) > 1e-3 * step:
@@ -54,7 +54,7 @@ def tone_amplitude(time, signal, frequency, start, stop):
     # exactly the samples that span the window once, counted rather than compared in time
     count = int(round((stop - start) / step))
     first = int(round((start - time[0]) / step))
-    if count < 16 or first + count > len(time):
+    if count < 16 or first + count > len(time):  # rounding at the record's closing sample
         raise MeasureError(f"the window {start:g} to {stop:g} s holds too few samples")
     t, x = time[first:first + count], signal[first:first + count]
     cycles = frequency * count * step

@@ -46,7 +46,9 @@ corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors hig
 | model agreement, logic bench, logic reset, flow | not built | | | listed in signoff/pending |
 
 Rows of our own design review (signoff/jamrel_review.toml), at tt, each from
-`signoff sim signoff/jamrel_review.toml BENCH --corner tt`; the other corners are judged in CI:
+`signoff sim signoff/jamrel_review.toml BENCH --corner tt`. The stage and detector benches were
+also run at ss_cold and ff_hot (all their rows met but the node capacitance, 65.2 and 62.0 fF);
+`signoff run` judges every row at every corner:
 
 | Row (limit) | tt | Bench |
 |---|---|---|
@@ -83,8 +85,9 @@ log (`signoff sim ... --corner tt`):
 | comparator | 11 s a sample (90 samples in all) |
 | cmfb, noise | about 1 s |
 
-The chain bench sets CI's time: every corner of it runs at once, so CI takes somewhat more than
-one chain run, about two hours, against an aim of 30 minutes on 8 cores. The logic's transistors and
+The chain bench sets CI's time: every corner of it runs at once, so CI should take somewhat more
+than one chain run, about two hours (an estimate: CI has not yet been run whole at this chain
+cost), against an aim of 30 minutes on 8 cores. The logic's transistors and
 the fine charge tolerance that its flops need (Design failures, "Chain: the hold counter skipped
 counts") take most of it.
 
