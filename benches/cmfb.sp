@@ -20,39 +20,35 @@ vsrc src 0 {incm}
 rsrcp src in1p 5k
 rsrcn src in1n 5k
 
-xstage1 vdd 0 pd in1p in1n o1p o1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
-
 * Loop probe
 * The error amplifier compares sense with vcm symmetrically, so with H = v(sense)/v(vcm2)
-* the loop gain is T = H/(1 - H). The source adds nothing at DC. The stage's layout must
-* keep the net sense labelled for this probe.
+* the loop gain is T = H/(1 - H). The source adds nothing at DC. Stage 2's vcm has its own
+* pin, so stage 1's loop is left alone, and the layout keeps both sense nets labelled.
 vprobe vcm2 vcm dc 0 ac 1
-xstage2 vdd 0 pd o1p o1n o2p o2n ph0 ph1 ph2 ph3 ib2 vcm2 jamrel_stage
+xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm2 jamrel_filter
 
 * the detector as stage 2's load, dump held on, where it loads stage 2 most
 vdump_ctrl dump_ctrl 0 {vdd}
 xdetector vdd 0 pd o2p o2n ibd ithr vdump dump_ctrl vint jamrel_detector
 
 * wire loads between blocks, as in the top netlist
-cph0 ph0 0 25f
-cph1 ph1 0 25f
-cph2 ph2 0 25f
-cph3 ph3 0 25f
-cs1p o1p 0 4f
-cs1n o1n 0 4f
+cph0 ph0 0 13f
+cph1 ph1 0 13f
+cph2 ph2 0 13f
+cph3 ph3 0 13f
 cs2p o2p 0 4f
 cs2n o2n 0 4f
 cvcm vcm 0 20f
 
 .control
 set num_threads=1
-save v(vcm2) v(xstage2.sense) v(o2p) v(o2n) v(vcm)
+save v(vcm2) v(xfilter.xstage2.sense) v(o2p) v(o2n) v(vcm)
 op
-let cm_error_mv = 1000*(v(xstage2.sense) - v(vcm2))
+let cm_error_mv = 1000*(v(xfilter.xstage2.sense) - v(vcm2))
 echo "cm_error_mv = $&cm_error_mv"
 
 ac dec 50 100 1g
-let h = v(xstage2.sense)/v(vcm2)
+let h = v(xfilter.xstage2.sense)/v(vcm2)
 let loop = h/(1 - h)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

@@ -27,27 +27,24 @@ vin srcp srcn dc 0 ac 1
 xsrcp srcp in1p 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xsrcn srcn in1n 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-xstage1 vdd 0 pd in1p in1n o1p o1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
-xstage2 vdd 0 pd o1p o1n o2p o2n ph0 ph1 ph2 ph3 ib2 vcm jamrel_stage
+xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
 
 * the detector as stage 2's load, dump held on, where it loads stage 2 most
 vdump_ctrl dump_ctrl 0 {vdd}
 xdetector vdd 0 pd o2p o2n ibd ithr vdump dump_ctrl vint jamrel_detector
 
 * wire loads between blocks, as in the top netlist
-cph0 ph0 0 25f
-cph1 ph1 0 25f
-cph2 ph2 0 25f
-cph3 ph3 0 25f
-cs1p o1p 0 4f
-cs1n o1n 0 4f
+cph0 ph0 0 13f
+cph1 ph1 0 13f
+cph2 ph2 0 13f
+cph3 ph3 0 13f
 cs2p o2p 0 4f
 cs2n o2n 0 4f
 cvcm vcm 0 20f
 
 .control
 set num_threads=1
-noise v(o1p,o1n) vin lin 1 5meg 5meg 1
+noise v(xfilter.s1p,xfilter.s1n) vin lin 1 5meg 5meg 1
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum
 let source_p = sqrt(onoise_r.xsrcp.rbody^2 + onoise_r.xsrcp.rhead^2)

@@ -15,8 +15,7 @@ rsrcn srcn inn 5k
 
 xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
 xclkgen vdd 0 pd clk ph0 ph1 ph2 ph3 clk_logic rst_logic jamrel_clkgen
-xstage1 vdd 0 pd inp inn s1p s1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
-xstage2 vdd 0 pd s1p s1n s2p s2n ph0 ph1 ph2 ph3 ib2 vcm jamrel_stage
+xfilter vdd 0 pd inp inn s2p s2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
 xdetector vdd 0 pd s2p s2n ibd ithr vdump dump vint jamrel_detector
 
 * the rest of the chain as loads: dump held on, where the detector loads stage 2 most
@@ -27,12 +26,10 @@ crst_logic rst_logic 0 25f
 cvint vint 0 30f
 
 * wire loads as in the top netlist
-cph0 ph0 0 25f
-cph1 ph1 0 25f
-cph2 ph2 0 25f
-cph3 ph3 0 25f
-cs1p s1p 0 4f
-cs1n s1n 0 4f
+cph0 ph0 0 13f
+cph1 ph1 0 13f
+cph2 ph2 0 13f
+cph3 ph3 0 13f
 cs2p s2p 0 4f
 cs2n s2n 0 4f
 cvcm vcm 0 20f
@@ -41,12 +38,12 @@ cvcm vcm 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(s1p) v(s1n) v(s2p) v(s2n)
+save v(xfilter.s1p) v(xfilter.s1n) v(s2p) v(s2n)
 * reltol 1e-3 and steps of up to 5 ns: within 0.1 dB of reltol 1e-4 with 1 ns steps, in a third of the time
 option reltol=1e-3
 tran 1n 60.5u 9u 5n
-linearize v(s1p) v(s1n) v(s2p) v(s2n)
-let out1 = v(s1p) - v(s1n)
+linearize v(xfilter.s1p) v(xfilter.s1n) v(s2p) v(s2n)
+let out1 = v(xfilter.s1p) - v(xfilter.s1n)
 let out2 = v(s2p) - v(s2n)
 wrdata rejection.dat out1 out2
 .endc

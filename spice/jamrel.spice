@@ -3,22 +3,19 @@
 
 xbias vdd vss pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
 xclkgen vdd vss pd clk ph0 ph1 ph2 ph3 clk_logic rst_logic jamrel_clkgen
-xstage1 vdd vss pd inp inn s1p s1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
-xstage2 vdd vss pd s1p s1n s2p s2n ph0 ph1 ph2 ph3 ib2 vcm jamrel_stage
+xfilter vdd vss pd inp inn s2p s2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
 xdetector vdd vss pd s2p s2n ibd ithr vdump dump vint jamrel_detector
 xcomparator vdd vss pd bitclk vint vdump cmp jamrel_comparator
 xpgate vdd vss pd rst_logic vdd_logic dump_logic dump dout_logic dout valid_logic valid jamrel_pgate
 xctrl vdd_logic vss clk_logic rst_logic bitclk cmp dump_logic dout_logic valid_logic jamrel_ctrl
 
 * wire loads between blocks, estimated until the macro is drawn
-* phase lines: clkgen to both stages, about 150 um of met2 each
-cph0 ph0 vss 25f
-cph1 ph1 vss 25f
-cph2 ph2 vss 25f
-cph3 ph3 vss 25f
-* filter outputs: stages abut, so a short stub counts against the 50 fF node budget
-cs1p s1p vss 4f
-cs1n s1n vss 4f
+* phase lines: clkgen to the filter, about 70 um of met2 each
+cph0 ph0 vss 13f
+cph1 ph1 vss 13f
+cph2 ph2 vss 13f
+cph3 ph3 vss 13f
+* filter output to the detector, a short stub that counts against the 50 fF node budget
 cs2p s2p vss 4f
 cs2n s2n vss 4f
 * bias lines
