@@ -6,12 +6,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all ctrl test main chain rejection sim signoff clean
+.PHONY: all build ctrl test main chain rejection sim signoff clean
 
-all: ctrl
+all: build
 
-# control logic: Yosys into sky130_fd_sc_hd, then SPICE on the kit's cell netlists
-ctrl: build/ctrl/jamrel_ctrl.spice
+# everything that the sign-off runs read
+build: ctrl
+
+# control logic: Yosys into sky130_fd_sc_hd, then SPICE on the kit's cell netlists, and the
+# gate netlist compiled for Icarus, which the chain bench runs through d_cosim
+ctrl: build/ctrl/jamrel_ctrl.spice build/ctrl/jamrel_ctrl.vvp
 
 build/ctrl/cells.lib: $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	mkdir -p build/ctrl
@@ -22,6 +26,10 @@ build/ctrl/jamrel_ctrl.json: rtl/jamrel_ctrl.sv rtl/jamrel_ctrl.ys build/ctrl/ce
 
 build/ctrl/jamrel_ctrl.spice: build/ctrl/jamrel_ctrl.json rtl/ctrl_spice.py
 	$(PYTHON) rtl/ctrl_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+
+build/ctrl/jamrel_ctrl.vvp: benches/chain_ctrl.v build/ctrl/jamrel_ctrl.json
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s jamrel_ctrl_cosim -o $@ \
+		benches/chain_ctrl.v build/ctrl/jamrel_ctrl.v $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest

@@ -2,6 +2,28 @@
 .include ../spice/jamrel.spice
 .param carrier=5.02e6 phase=37 amplitude=1m incm=0.9
 
+* jamrel_ctrl in co-simulation
+* The synthesised gate netlist runs in Icarus. Each input loads its net with the Liberty pin
+* capacitance at tt of the cells it feeds (clk: 15 flop clocks, rst: clkinv_1, bitclk: a flop's D,
+* cmp: a mux2 input). Each bridge has one threshold at half the supply, because a band between
+* two thresholds reports an unknown on every edge, which Icarus counts as an edge of its own.
+* Each output reaches the analog side through a kit buf_1 on the logic's supply, as transistors.
+.subckt jamrel_ctrl_cosim vdd vss clk rst bitclk cmp dump dout valid
+cpin_clk clk vss 26.8f
+cpin_rst rst vss 3.1f
+cpin_bitclk bitclk vss 2.0f
+cpin_cmp cmp vss 1.9f
+asample [clk rst bitclk cmp] [clk_d rst_d bitclk_d cmp_d] threshold
+.model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
+alogic [clk_d rst_d bitclk_d cmp_d] [dump_d dout_d valid_d] null logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/jamrel_ctrl.vvp"]
+adrive [dump_d dout_d valid_d] [dump_in dout_in valid_in] drive
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+xbuf_dump dump_in vss vss vdd vdd dump sky130_fd_sc_hd__buf_1
+xbuf_dout dout_in vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
+xbuf_valid valid_in vss vss vdd vdd valid sky130_fd_sc_hd__buf_1
+.ends jamrel_ctrl_cosim
+
 vdd vdd 0 {vdd}
 
 * enable edge at 1 us, on a bitclk rise and 25 ns into a high clk phase
@@ -19,7 +41,9 @@ bsrcn srcn 0 v = {incm} - {amplitude}*v(envelope)*sin(2*pi*{carrier}*time + {pha
 rsrcp srcp inp 5k
 rsrcn srcn inn 5k
 
-xdut vdd 0 inp inn clk bitclk pd dout valid jamrel
+xdut vdd 0 inp inn clk bitclk pd dout valid
++ vdd_logic clk_logic rst_logic cmp dump_logic dout_logic valid_logic jamrel_core
+xctrl vdd_logic 0 clk_logic rst_logic bitclk cmp dump_logic dout_logic valid_logic jamrel_ctrl_cosim
 
 * the node's logic that reads the outputs
 cdout dout 0 5f
@@ -29,12 +53,11 @@ cvalid valid 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(valid) v(xdut.vint) v(xdut.vdump) i(vdd)
-* Gear at reltol 1e-3: trapezoidal integration at 1e-3 let the logic's latches jump state
-* at a clock edge. chgtol 1 fC: the default 10 fC is more than the charge on a standard-cell
-* node, so steps across clk_logic's edges went unchecked and the counter's flops raced.
-option reltol=1e-3 method=gear chgtol=1e-15
+save v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) i(vdd)
+* Gear at reltol 1e-3: trapezoidal integration let the clock generator's latches jump state
+* at a clock edge.
+option reltol=1e-3 method=gear
 tran 10n 52.5u
-wrdata chain.dat v(dout) v(valid) v(xdut.vint) v(xdut.vdump) i(vdd)
+wrdata chain.dat v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) i(vdd)
 .endc
 .end

@@ -12,6 +12,7 @@ import measure  # noqa: E402
 PATTERN = [1, 0, 1, 1]
 DECISIONS = [21e-6, 31e-6, 41e-6, 51e-6]
 FIRST_BIT = 11e-6
+ENABLE = 1e-6
 
 # dout must follow a bitclk rise within 1 us
 READ_AFTER = 0.95e-6
@@ -19,7 +20,7 @@ MARGIN_BEFORE = 5e-9
 
 
 def main(folder, supply):
-    table = measure.read_table(folder / "chain.dat", ["time", "v(dout)", "v(valid)", "v(xdut.vint)", "v(xdut.vdump)", "i(vdd)"])
+    table = measure.read_table(folder / "chain.dat", ["time", "v(dout)", "v(valid)", "v(xdut.vint)", "v(xdut.vdump)", "v(xdut.dump)", "i(vdd)"])
     time = table["time"]
 
     errors, read, premature = measure.decode(time, table["v(dout)"], table["v(valid)"], supply, DECISIONS, PATTERN, READ_AFTER, DECISIONS[0])
@@ -40,8 +41,14 @@ def main(folder, supply):
         print(f"margin{index}_mv = {margin * 1e3:.2f}")
     print(f"margin_mv = {min(margins) * 1e3:.2f}")
 
+    # end of the start-up hold: dump rises when ctrl leaves reset and first falls after the
+    # first counted bit edge, so the RTL's hold and dump counts set this time
+    release = measure.pulse_end(time, table["v(xdut.dump)"], supply / 2, ENABLE)
+    print(f"dump_release_us = {(release - ENABLE) * 1e6:.3f}")
+
+    # ctrl runs in co-simulation here, so its cells' share of the supply is left out
     current = -measure.average(time, table["i(vdd)"], FIRST_BIT, DECISIONS[-1])
-    print(f"power_uw = {supply * current * 1e6:.3f}")
+    print(f"power_without_ctrl_uw = {supply * current * 1e6:.3f}")
 
 
 if __name__ == "__main__":

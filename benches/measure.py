@@ -81,6 +81,25 @@ def average(time, signal, start, stop):
     return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (stop - start))
 
 
+def pulse_end(time, signal, level, start):
+    """Time at which the first pulse above level that rises after start falls again.
+
+    Crossings are interpolated linearly between samples."""
+    after = time >= start
+    if not np.any(after) or start < time[0]:
+        raise MeasureError(f"start {start:g} s is outside the record")
+    t, y = time[after], signal[after] - level
+    rises = np.nonzero((y[:-1] <= 0) & (y[1:] > 0))[0]
+    if len(rises) == 0:
+        raise MeasureError(f"the signal never rises through {level:g} after {start:g} s")
+    falls = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise MeasureError(f"the signal rises through {level:g} and never falls again")
+    index = falls[0]
+    return float(t[index] + (t[index + 1] - t[index]) * y[index] / (y[index] - y[index + 1]))
+
+
 def logic_level(value, supply):
     """1, 0, or None for a level between 20% and 80% of the supply."""
     if value >= 0.8 * supply:

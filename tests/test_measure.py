@@ -155,3 +155,22 @@ def test_read_table_garbled():
 def test_read_table_truncated():
     with pytest.raises(measure.MeasureError):
         measure.read_table(CASES / "wrdata_truncated.txt", ["time", "v(dout)"])
+
+
+def test_pulse_end_known():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where((time > 2e-6) & (time < 7e-6), 1.8, 0.0)
+    assert math.isclose(measure.pulse_end(time, signal, 0.9, 1e-6), 7e-6, abs_tol=2e-8)
+
+
+def test_pulse_end_skips_a_pulse_before_start():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(((time > 0.5e-6) & (time < 1.5e-6)) | ((time > 4e-6) & (time < 6e-6)), 1.8, 0.0)
+    assert math.isclose(measure.pulse_end(time, signal, 0.9, 2e-6), 6e-6, abs_tol=2e-8)
+
+
+def test_pulse_end_high_at_start_is_not_a_pulse():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(time < 3e-6, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_end(time, signal, 0.9, 1e-6)

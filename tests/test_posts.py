@@ -19,8 +19,9 @@ def run_post(script, folder, supply="1.8"):
     return done.returncode, figures, done.stderr
 
 
-def write_chain(folder, bits, current=-36e-6, early_valid=False):
+def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13.5e-6):
     time = np.arange(0, 52.5e-6, 5e-9)
+    dump = np.where((time > 1.5e-6) & (time < dump_release), 1.8, 0.0)
     dout = np.zeros_like(time)
     valid = np.zeros_like(time)
     vdump = np.full_like(time, 0.85)
@@ -33,8 +34,8 @@ def write_chain(folder, bits, current=-36e-6, early_valid=False):
     if early_valid:
         valid[(time > 3e-6) & (time < 4e-6)] = 1.8
     supply = np.full_like(time, current)
-    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) i(vdd)\n"
-    rows = np.column_stack([time, dout, valid, vint, vdump, supply])
+    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) i(vdd)\n"
+    rows = np.column_stack([time, dout, valid, vint, vdump, dump, supply])
     (folder / "chain.dat").write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
@@ -43,7 +44,8 @@ def test_chain_post_clean(tmp_path):
     code, figures, _ = run_post("chain_post.py", tmp_path)
     assert code == 0
     assert figures["bit_errors"] == 0
-    assert figures["power_uw"] == 64.8
+    assert figures["power_without_ctrl_uw"] == 64.8
+    assert math.isclose(figures["dump_release_us"], 12.5, abs_tol=0.01)
     assert figures["margin0_mv"] > 250 and figures["margin1_mv"] > 80
 
 
@@ -56,7 +58,19 @@ def test_chain_post_wrong_bit_and_sign(tmp_path):
 def test_chain_post_power_scales_with_supply(tmp_path):
     write_chain(tmp_path, [1, 0, 1, 1], current=-18e-6)
     _, figures, _ = run_post("chain_post.py", tmp_path, supply="1.62")
-    assert math.isclose(figures["power_uw"], 29.16, rel_tol=1e-3)
+    assert math.isclose(figures["power_without_ctrl_uw"], 29.16, rel_tol=1e-3)
+
+
+def test_chain_post_dump_release_follows_the_record(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], dump_release=12.5e-6)
+    _, figures, _ = run_post("chain_post.py", tmp_path)
+    assert math.isclose(figures["dump_release_us"], 11.5, abs_tol=0.01)
+
+
+def test_chain_post_dump_never_released(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], dump_release=60e-6)
+    code, figures, error = run_post("chain_post.py", tmp_path)
+    assert code != 0 and "never falls" in error
 
 
 def test_chain_post_early_valid(tmp_path):
@@ -95,3 +109,35 @@ def test_rejection_post_garbled(tmp_path):
     (tmp_path / "rejection.dat").write_text("time out1 out2\n1e-6 0.1 nan\n2e-6 0.2 0.1\n")
     code, figures, _ = run_post("rejection_post.py", tmp_path)
     assert code != 0 and "rejection_db" not in figures
+
+
+def write_filter(folder, wanted=0.1, unwanted=1e-3, clock=2e-4, idle_file=True):
+    time = np.arange(9e-6, 60.5e-6, 1e-9)
+    out = wanted * np.sin(2 * math.pi * 5.02e6 * time) + unwanted * np.cos(2 * math.pi * 7e6 * time)
+    (folder / "filter_tones.dat").write_text("time out\n" + "\n".join(f"{t:.12e} {x:.12e}" for t, x in zip(time, out)) + "\n")
+    if idle_file:
+        time = np.arange(9e-6, 20.5e-6, 1e-9)
+        out = clock * np.sin(2 * math.pi * 5e6 * time + 0.4)
+        (folder / "filter_idle.dat").write_text("time out\n" + "\n".join(f"{t:.12e} {x:.12e}" for t, x in zip(time, out)) + "\n")
+
+
+def test_filter_post_known_answer(tmp_path):
+    write_filter(tmp_path)
+    code, figures, _ = run_post("filter_post.py", tmp_path)
+    assert code == 0
+    assert math.isclose(figures["gain_db"], 20 * math.log10(50), abs_tol=0.01)
+    assert math.isclose(figures["rejection_db"], 40.0, abs_tol=0.01)
+    # 0.2 mV at the output over a gain of 50 is 4 uV at the input
+    assert math.isclose(figures["clock_tone_input_mv"], 0.004, rel_tol=0.01)
+
+
+def test_filter_post_clock_tone_scales_with_gain(tmp_path):
+    write_filter(tmp_path, wanted=0.2)
+    _, figures, _ = run_post("filter_post.py", tmp_path)
+    assert math.isclose(figures["clock_tone_input_mv"], 0.002, rel_tol=0.01)
+
+
+def test_filter_post_missing_idle_record(tmp_path):
+    write_filter(tmp_path, idle_file=False)
+    code, figures, error = run_post("filter_post.py", tmp_path)
+    assert code != 0 and "clock_tone_input_mv" not in figures and "filter_idle.dat" in error
