@@ -44,9 +44,10 @@ XMinjs injmid pdb ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 XMo1 ib1 pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMo2 ib2 pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMod ibd pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* threshold current: 0.056 of a unit (0.055 to 0.057 over corners), 0.12 of the squarer's tail.
+* threshold current: 0.060 of a unit (0.059 to 0.061 over corners), about 0.12 of the squarer's
+* tail, which centres the detector's worst seeds between its two worst transitions.
 * One narrow long device: a stack of units would put 1.2 pF more on the mirror gates and slow start-up.
-XMot ithr pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMot ithr pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm string: I R, so PTAT and free of the resistor's spread
 XMov vcm pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -23,8 +23,9 @@ Xdiode_b tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=
 Xclamp_tail tail_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.35 x 250: 250 kOhm, lower pair gate level above the diode, tail Vds over 0.1 V at ss_cold
 Xrlevel1 level1 tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=250
-* 0.35 x 250: 250 kOhm, upper quad gate level above the lower pair's
-Xrlevel2 ibias level1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+* 0.35 x 180: 180 kOhm, upper quad gate level above the lower pair's, low enough that the
+* quad's vint side stays out of triode at ff_hot when a 0 takes vint 0.2 V below vdump
+Xrlevel2 ibias level1 vss sky130_fd_pr__res_high_po w=0.35 l=180
 * 0.5 pF bypasses: the levels stay quiet while the gates are restored
 Xbypass1 level1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xbypass2 ibias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -36,8 +37,9 @@ Xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 * output only as a product with the quad's, so small gates keep the load on stage 2 down.
 Xlow_p low_p gate_low_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlow_n low_n gate_low_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 3/1 upper quad: its pair mismatch shifts the output in first order (about 20 mV sigma
-* on the integrator at 3 um2), so it gets the area, and weak inversion keeps the tanh range
+* 3/1 upper quad: its pair mismatch shifts the output in first order, so it gets the area, and
+* weak inversion keeps the tanh range. A 1.5/2 quad of the same area cut the offset that the
+* unequal drain voltages give at ff_hot, but it lost about 8% of the signal.
 Xup_pp ithr gate_up_p low_p vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xup_pn vint gate_up_n low_p vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xup_np vint gate_up_p low_n vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -90,11 +92,13 @@ Xmirror_out vint ithr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=
 Xclamp_diode ithr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrator and dump
-* 50 x 50 MIM, 5 pF: 0.5 uA for 7.5 us is 0.75 V full scale
-Xintegrator vint vdump sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* bottom plate on vdump, 2500 um2
-Cbottom_int vdump vss 30f
-* The pfet's 1 V threshold leaves it off near vdump (0.82 V at ss_cold), and a standard nfet
+* 38 x 38 MIM, 2.9 pF: 0.5 uA for 7.5 us is 1.3 V full scale. The margins and the mismatch
+* offset both scale with 1/C, so a smaller capacitor lifts the worst seed above the fixed 50 mV
+* while the quad keeps its load on stage 2.
+Xintegrator vint vdump sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* bottom plate on vdump, 1444 um2
+Cbottom_int vdump vss 17f
+* The pfet's 1 V threshold leaves it off near vdump (about 0.9 V at ss_cold), and a standard nfet
 * with 0.8 V of body bias is nearly off too, so the switch is an lvt nfet with a pfet beside it.
 * 4/0.5 lvt: about 1 mV across the switch at release, long L for low leakage
 Xdump_n vint hold vdump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
