@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl test main chain rejection sim signoff clean
+.PHONY: all build ctrl test main chain rejection sim signoff decode-mismatch crossed clean
 
 all: build
 
@@ -45,6 +45,24 @@ chain rejection: ctrl
 sim: ctrl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 CONFIG ?= signoff/jamrel.toml
+
+# Records too long for CI, their results kept in the README, failures too
+# the chain over five mismatch seeds at each corner
+decode-mismatch: build
+	mkdir -p build/records
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/jamrel.toml chain --corner $$corner --samples 5 -j 5 \
+			--out build/records/decode_mismatch_$$corner | tee build/records/decode_mismatch_$$corner.txt; \
+	done
+
+# each block's short benches once at the corners that the locked ones leave out
+CROSSED := ss_hot ff_hot_low ff_cold_high tt_rc_high tt_rc_low
+crossed: build
+	$(PYTHON) benches/crossed.py build/crossed/jamrel_crossed.toml
+	for corner in $(CROSSED); do \
+		signoff sim build/crossed/jamrel_crossed.toml startup clkgen cmfb servo stage detector comparator \
+			--corner $$corner --samples 0 -j 4 --out build/crossed/$$corner | tee build/crossed/$$corner.txt; \
+	done
 
 signoff: ctrl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -15,13 +15,13 @@ Rithr ithr 0 500k
 Cwire_vdump vinn 0 15f
 Cwire_vint vinp 0 5f
 
-* Ramp behind 100 kOhm onto the 5 pF integration capacitor, the source impedance of vint,
+* Ramp behind 100 kOhm onto the 2.9 pF integration capacitor, the source impedance of vint,
 * 0.75 mV per decision, fine enough against a sigma near 2 mV and short enough in CPU.
 * We read the decision input from the nodes themselves, so the RC lag drops out.
 Eramp ramp_src vinn ramp 0 1
 Vramp ramp 0 pwl(0 -12m 4u -12m 7.2u 12m 7.7u 12m 10.9u -12m 11.4u -12m)
 Rramp ramp_src vinp 100k
-Cint vinp vinn 5p
+Cint vinp vinn 2.9p
 
 * 10 MHz clock through 1 kOhm with 1 ns edges, from 3.5 us once the bias has settled
 Vclk clk_src 0 pulse(0 {vdd} 3.5u 1n 1n 49n 100n)

@@ -378,3 +378,39 @@ Run
    (decode_tt: 3 bits); after it, ``signoff sim signoff/jamrel.toml chain`` at tt, ss_cold
    and ff_hot and ``signoff sim signoff/jamrel_review.toml chain --corner tt --at phase=82``
    (bit_errors = 0 in each).
+
+Detector: worst transitions under 50 mV over mismatch
+-----------------------------------------------------
+Symptom
+   Over 30 seeds the worst 0 after a 1 at the high level kept 43.1 mV below vdump at tt, with
+   two seeds under 50 mV. A 3.5 pF integrator alone left ff_hot at 40.9 mV, four seeds short.
+Cause
+   The quad's offset is first order, and at ff_hot a second, systematic part adds to it. The
+   ithr side of the quad sits at 1.12 V and the vint side at 0.77 V, so the ithr side carries
+   about 15 nA more (30 nA net into vint). During a 0 the vint side's source falls to 0.55 V
+   and the device nears triode.
+Fix
+   A 2.9 pF integrator, which scales margin and offset together, Rlevel2 cut from 250 to
+   180 kOhm to lower the quad's gates, and ithr raised by 7% (0.060 of a bias unit). The
+   quad keeps its 3/1 devices and its load on stage 2. A 1.5/2 quad of the same area cut the
+   drain offset to 21 nA but lost 8% of the signal and was taken back.
+Run
+   ``signoff sim signoff/jamrel_review.toml detector_margin --corner C --samples 30``: worst
+   zero_margin_high 43.1 mV at tt before, 40.9 mV at ff_hot with 3.5 pF, and after the fix
+   81.4, 81.1 and 67.2 mV at tt, ss_cold and ff_hot; worst one_after_zero_low 83.9, 62.8 and
+   97.1 mV.
+
+Detector margin bench: a threshold step read as a product
+---------------------------------------------------------
+Symptom
+   The new margin bench read 481 mV for a 1 after a 0 at the low level, against 97 mV from
+   the full detector bench.
+Cause
+   On a B-source line, ngspice read ``{high - low} * ...`` as high minus (low times the rest),
+   so the envelope sat at the high level before its step.
+Fix
+   The difference is its own parameter (``.param rise={high-low}``).
+Run
+   ``signoff sim signoff/jamrel_review.toml detector_margin --corner tt --samples 0``
+   (481 mV before, 97.30 mV after, against 97.38 mV from the detector bench on the same
+   netlist).
