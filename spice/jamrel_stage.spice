@@ -33,11 +33,11 @@ cbottom_couple_n inn vss 5.9f
 xbias_p1 gate_p bias_p1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_p2 bias_p1 bias_p2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_p3 bias_p2 bias_p3 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xbias_p4 bias_p3 replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_p4 bias_p3 gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_n1 gate_n bias_n1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_n2 bias_n1 bias_n2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_n3 bias_n2 bias_n3 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xbias_n4 bias_n3 replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_n4 bias_n3 gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * Input pair
 * 10 fingers (6/0.35): gm near 100 uS at 5 uA, 3.8 mV offset sigma per device
@@ -107,6 +107,10 @@ xerror_load_ref cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 a
 * 5 fingers: 1.25 uA, a quarter of the side current
 xcmfb_p outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
 xcmfb_n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
+
+* Servo
+* Rb returns to gate_bias, which the servo holds near replica_gate
+xservo vdd vss pd pdb sense vcm pbias replica_gate gate_bias jamrel_servo
 
 * Four-path mixer
 * lvt 2.5/0.15: Ron near 1.3 kOhm at ss_cold with the output 130 mV above vcm, and under
