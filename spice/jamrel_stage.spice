@@ -59,8 +59,8 @@ xcascode_n outp ibias drain_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 
 xload_delay_1 replica_gate load_delay_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xload_delay_2 load_delay_1 load_delay_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xload_delay_3 load_delay_2 load_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
-* bottom plate on vss
-xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 2 pF, because the servo's return and capacitor slow the input side. Bottom plate on vss
+xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 * 2 fingers each with 25 kOhm: 1 uA, two fingers so the fixed loads match the input pair
 xload_sink_cascode pbias ibias load_sink_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
 xload_sink load_sink_mid load_gate load_sink_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
