@@ -21,8 +21,9 @@ rsrcp src in1p 5k
 rsrcn src in1n 5k
 
 * Loop probe
-* The error amplifier compares sense with vcm symmetrically, so with H = v(sense)/v(vcm2)
-* the loop gain is T = H/(1 - H). The source adds nothing at DC. Stage 2's vcm has its own
+* The error amplifier and the servo compare sense with vcm symmetrically, so with
+* H = v(sense)/v(vcm2) the gain of both loops together is T = H/(1 - H). The servo's own
+* loop is in the servo bench. The source adds nothing at DC. Stage 2's vcm has its own
 * pin, so stage 1's loop is left alone, and the layout keeps both sense nets labelled.
 vprobe vcm2 vcm dc 0 ac 1
 xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm2 jamrel_filter
@@ -58,6 +59,13 @@ meas ac ugf when loop_db=0 fall=1
 if ugf > 0
   meas ac phase_at_ugf find loop_deg at=$&ugf
   let phase_margin_deg = 180 + phase_at_ugf
+  * cph can end a turn away under mismatch; fold the margin into one turn
+  while phase_margin_deg > 180
+    let phase_margin_deg = phase_margin_deg - 360
+  end
+  while phase_margin_deg <= -180
+    let phase_margin_deg = phase_margin_deg + 360
+  end
   let unity_gain_mhz = ugf/1e6
   let dc_loop_gain_db = loop_db[0]
   echo "unity_gain_mhz = $&unity_gain_mhz"

@@ -1,7 +1,8 @@
-* servo: stage 2's slow common-mode loop, its margin with the fast loop closed and its settling after an enable edge
+* servo: stage 2's common-mode servo, its loop margin and its settling after enable
 .param incm=0.9 freeze=1e-18
 
 vdd vdd 0 {vdd}
+* pd is low in the ac runs and falls 1 us into the transient
 vpdsrc pdsrc 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pdsrc pd 1k
 xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
@@ -26,7 +27,8 @@ xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm2 jamrel_filte
 
 * Servo break
 * A capacitor on stage 2's servo output holds it still in AC and leaves the operating point
-* alone. It is negligible in the first ac run and 1 F in the second, which sees the fast loop alone.
+* alone. It is negligible in the first ac run and 1 F in the second, which sees the fast loop
+* alone. It reaches the net by its hierarchical name, so a drawn filter must label gate_bias.
 cfreeze xfilter.xstage2.gate_bias 0 {freeze}
 
 * the detector as stage 2's load, dump held on
@@ -75,6 +77,12 @@ if servo_ugf > 0
   meas ac servo_phase find servo_deg at=$&servo_ugf
   let servo_unity_gain_khz = servo_ugf/1e3
   let servo_phase_margin_deg = 180 + servo_phase
+  while servo_phase_margin_deg > 180
+    let servo_phase_margin_deg = servo_phase_margin_deg - 360
+  end
+  while servo_phase_margin_deg <= -180
+    let servo_phase_margin_deg = servo_phase_margin_deg + 360
+  end
   echo "servo_unity_gain_khz = $&servo_unity_gain_khz"
   echo "servo_phase_margin_deg = $&servo_phase_margin_deg"
 end

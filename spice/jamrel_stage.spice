@@ -110,7 +110,7 @@ xcmfb_n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 
 * Servo
 * Rb returns to gate_bias, which the servo holds near replica_gate
-xservo vdd vss pd pdb sense vcm pbias replica_gate gate_bias jamrel_servo
+xservo vdd vss pd sense vcm pbias replica_gate gate_bias jamrel_servo
 
 * Four-path mixer
 * lvt 2.5/0.15: Ron near 1.3 kOhm at ss_cold with the output 130 mV above vcm, and under
