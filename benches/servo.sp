@@ -93,7 +93,6 @@ if fast_ugf > 0
   let fast_alone_phase_margin_deg = 180 + fast_phase
   echo "fast_alone_phase_margin_deg = $&fast_alone_phase_margin_deg"
 end
-let ff = real(frequency)
 
 * Settling after the enable edge at 1 us
 * Each stage's output common mode must stay within 20 mV of its final value from 9 us after

@@ -2,10 +2,10 @@
 
 .subckt jamrel_servo vdd vss pd sense vcm pbias replica_gate gate_bias
 
-* The output current flows through the return resistor into replica_gate, so gate_bias
-* sits up to 45 mV either side of the replica. That range covers the replica, sink and
-* load mismatch at 3 sigma and keeps the recovery after an enable edge short. The loop gain
-* at DC is about 5 (Gm times the return times the stage's common-mode gain near 19).
+* The output current returns to replica_gate through 90 kOhm, so gate_bias sits at most
+* 45 mV either side of the replica. That covers the replica, sink and load mismatch at
+* 3 sigma and keeps the recovery after an enable edge short. The servo's own loop gain is
+* 3 to 6 at DC, Gm times the return times the stage's common-mode gain near 19.
 
 * Tail
 * two fixed-load fingers on pbias: 0.5 uA, on only while the loads are
