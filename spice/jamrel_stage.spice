@@ -33,11 +33,11 @@ cbottom_couple_n inn vss 5.9f
 xbias_p1 gate_p bias_p1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_p2 bias_p1 bias_p2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_p3 bias_p2 bias_p3 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xbias_p4 bias_p3 replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_p4 bias_p3 gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_n1 gate_n bias_n1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_n2 bias_n1 bias_n2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_n3 bias_n2 bias_n3 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xbias_n4 bias_n3 replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+xbias_n4 bias_n3 gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * Input pair
 * 10 fingers (6/0.35): gm near 100 uS at 5 uA, 3.8 mV offset sigma per device
@@ -59,8 +59,8 @@ xcascode_n outp ibias drain_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 
 xload_delay_1 replica_gate load_delay_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xload_delay_2 load_delay_1 load_delay_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xload_delay_3 load_delay_2 load_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
-* bottom plate on vss
-xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 2 pF, because the servo's return and capacitor slow the input side. Bottom plate on vss
+xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 * 2 fingers each with 25 kOhm: 1 uA, two fingers so the fixed loads match the input pair
 xload_sink_cascode pbias ibias load_sink_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
 xload_sink load_sink_mid load_gate load_sink_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
@@ -107,6 +107,10 @@ xerror_load_ref cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 a
 * 5 fingers: 1.25 uA, a quarter of the side current
 xcmfb_p outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
 xcmfb_n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
+
+* Servo
+* Rb returns to gate_bias, which the servo holds near replica_gate
+xservo vdd vss pd sense vcm pbias replica_gate gate_bias jamrel_servo
 
 * Four-path mixer
 * lvt 2.5/0.15: Ron near 1.3 kOhm at ss_cold with the output 130 mV above vcm, and under
