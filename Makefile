@@ -1,12 +1,14 @@
 # jamrel build, benches and sign-off
 
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all ctrl test main chain rejection sim signoff clean
+.PHONY: all ctrl layout plot-layout test main chain rejection sim signoff clean
 
 all: ctrl
 
@@ -22,6 +24,17 @@ build/ctrl/jamrel_ctrl.json: rtl/jamrel_ctrl.sv rtl/jamrel_ctrl.ys build/ctrl/ce
 
 build/ctrl/jamrel_ctrl.spice: build/ctrl/jamrel_ctrl.json rtl/ctrl_spice.py
 	$(PYTHON) rtl/ctrl_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# drawn filter: both stages, built by klayout.db
+layout: build/layout/jamrel_filter.gds
+
+build/layout/jamrel_filter.gds: layout/jamrel_filter.py
+	$(LAYOUT_PYTHON) layout/jamrel_filter.py $@
+
+plot-layout: doc/jamrel_filter_layout.png
+
+doc/jamrel_filter_layout.png: build/layout/jamrel_filter.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1600 -rd height=300 -r layout/plot.py
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest

@@ -6,14 +6,4 @@
 xstage1 vdd vss pd inp inn s1p s1n ph0 ph1 ph2 ph3 ib1 vcm1 jamrel_stage
 xstage2 vdd vss pd s1p s1n outp outn ph0 ph1 ph2 ph3 ib2 vcm2 jamrel_stage
 
-* Wire loads, estimated until the filter is drawn
-* stages abut, so a short stub counts against the 50 fF node budget
-cs1p s1p vss 4f
-cs1n s1n vss 4f
-* phase lines along both stages, about 80 um of met2 each
-cph0 ph0 vss 12f
-cph1 ph1 vss 12f
-cph2 ph2 vss 12f
-cph3 ph3 vss 12f
-
 .ends jamrel_filter

@@ -26,9 +26,6 @@ xreplica_res replica_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52
 * 22.2 x 22.2 um: 1 pF, 32 kOhm at 5 MHz
 xcouple_p gate_p inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcouple_n gate_n inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* MIM bottom plate, 12 aF/um2
-cbottom_couple_p inp vss 5.9f
-cbottom_couple_n inn vss 5.9f
 * Rb 360 kOhm in four segments, so the model spreads the poly capacitance along the line
 xbias_p1 gate_p bias_p1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xbias_p2 bias_p1 bias_p2 vss sky130_fd_pr__res_high_po w=0.35 l=90
@@ -128,15 +125,6 @@ xswitch_3p outp ph3 plate_3p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.7
 xswitch_3n outn ph3 plate_3n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpath_3a plate_3p plate_3n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xpath_3b plate_3n plate_3p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* MIM bottom plates, 12 aF/um2
-cbottom_0p plate_0p vss 2.35f
-cbottom_0n plate_0n vss 2.35f
-cbottom_1p plate_1p vss 2.35f
-cbottom_1n plate_1n vss 2.35f
-cbottom_2p plate_2p vss 2.35f
-cbottom_2n plate_2n vss 2.35f
-cbottom_3p plate_3p vss 2.35f
-cbottom_3n plate_3n vss 2.35f
 
 * Power-down clamps
 * Plates are clamped too, so the path capacitors start every enable empty
@@ -155,14 +143,5 @@ xclamp_2p plate_2p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as
 xclamp_2n plate_2n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_3p plate_3p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_3n plate_3n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Wire loads, estimated until the layout exists
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
-cwire_sense sense vss 5f
-cwire_ph0 ph0 vss 10f
-cwire_ph1 ph1 vss 10f
-cwire_ph2 ph2 vss 10f
-cwire_ph3 ph3 vss 10f
 
 .ends jamrel_stage

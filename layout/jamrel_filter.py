@@ -1,0 +1,687 @@
+# jamrel_filter layout: both N-path stages, drawn layer by layer with klayout.db
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "rpm": (86, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# Pin columns sit on a 1 um grid. Pins reaching a channel from below use the whole
+# microns and pins from above the half microns, so their met2 drops never meet.
+GRID = 1.0
+TRACK_PITCH = 0.7
+GATE_PAD = 0.33
+
+
+def nm(value):
+    return int(round(value / 0.005)) * 5
+
+
+class Pen:
+    """Draws into one cell through an offset and an optional flip about y = 0."""
+
+    def __init__(self, layout, cell, dx=0.0, dy=0.0, flip=False):
+        self.layout, self.cell, self.dx, self.dy, self.flip = layout, cell, dx, dy, flip
+
+    def moved(self, dx=0.0, dy=0.0, flip=False):
+        sign = -1 if self.flip else 1
+        return Pen(self.layout, self.cell, self.dx + dx, self.dy + sign * dy, self.flip != flip)
+
+    def point(self, x, y):
+        return self.dx + x, self.dy + (-y if self.flip else y)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        (ax, ay), (bx, by) = self.point(x1, y1), self.point(x2, y2)
+        box = db.Box(nm(min(ax, bx)), nm(min(ay, by)), nm(max(ax, bx)), nm(max(ay, by)))
+        if box.width() > 0 and box.height() > 0:
+            self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+
+    def center(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, layer, text, x, y):
+        px, py = self.point(x, y)
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, nm(px), nm(py)))
+
+
+# Vias with their pads
+
+def mcon(pen, x, y):
+    pen.center("li", x, y, 0.17, 0.17)
+    pen.center("mcon", x, y, 0.17, 0.17)
+    pen.center("met1", x, y, 0.23, 0.29)
+
+
+def via1(pen, x, y):
+    pen.center("via", x, y, 0.15, 0.15)
+    pen.center("met1", x, y, 0.32, 0.26)
+    pen.center("met2", x, y, 0.28, 0.32)
+
+
+def via2(pen, x, y, pad=0.5):
+    pen.center("via2", x, y, 0.2, 0.2)
+    pen.center("met2", x, y, 0.28, 0.37)
+    pen.center("met3", x, y, pad, pad)
+
+
+def via3(pen, x, y, pad=0.5):
+    pen.center("via3", x, y, 0.2, 0.2)
+    pen.center("met3", x, y, pad, pad)
+    pen.center("met4", x, y, pad, pad)
+
+
+def column(x, parity):
+    """The nearest pin column at or right of x."""
+    base = parity * GRID / 2
+    steps = -(-(x - base) // GRID)
+    return round(base + steps * GRID, 3)
+
+
+class Pin:
+    def __init__(self, net, x, y, layer="met2"):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
+def pin_at(pen, net, x, y, layer="met2"):
+    gx, gy = pen.point(x, y)
+    return Pin(net, round(gx, 3), round(gy, 3), layer)
+
+
+# Transistors
+
+def mos_group(pen, x0, spec, parity):
+    """A row of diffusion islands. Source and drain straps lie above the diffusion and gate
+    straps below, one met1 strap per net, with every strap's pin at the row's right end.
+    In the pen's own frame the pins face +y."""
+    w, l, kind = spec["w"], spec["l"], spec["kind"]
+    islands, tap_net = spec["islands"], spec["tap"]
+    devices = [island for island in islands if island != "tap"]
+    each_gate = spec.get("each_gate", False)
+    region_nets = [tap_net] + [net for gates, regions in devices for net in regions]
+    region_nets = list(dict.fromkeys(region_nets))
+    gate_nets = [] if each_gate else list(dict.fromkeys(net for gates, regions in devices for net in gates))
+    strap_y = {("region", net): w + 0.45 + 0.62 * index for index, net in enumerate(region_nets)}
+    strap_y.update({("gate", net): -1.32 - 0.62 * index for index, net in enumerate(gate_nets)})
+    contacts = {net: [] for net in strap_y}
+    pins = []
+
+    # Taps bound every run of islands, and a run is cut before it passes 14 um, so no
+    # diffusion lies more than 7 um from a tap (latch-up rules want 15 um).
+    tap_height = max(w, 0.6)
+    gap = spec.get("gap", 0.6)
+    implant, other = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+
+    def tap(x):
+        pen.rect("tap", x, 0, x + 0.41, tap_height)
+        pen.rect(other, x - 0.13, -0.13, x + 0.54, tap_height + 0.13)
+        tap_x = x + 0.205
+        start = licon_column(pen, tap_x, 0, tap_height)
+        contacts["region", tap_net].append(tap_x)
+        pen.rect("li", tap_x - 0.085, start - 0.08, tap_x + 0.085, strap_y["region", tap_net] + 0.16)
+        return x + 0.81
+
+    def close(run_first, run_last):
+        pen.rect(implant, run_first - 0.13, -0.13, run_last + 0.13, w + 0.13)
+        if spec.get("lvt"):
+            pen.rect("lvtn", run_first - 0.18, -0.18, run_last + 0.18, w + 0.18)
+
+    x = tap(x0)
+    run_first, run_last = x, None
+    gate_centers = []
+    for island in islands:
+        if island == "tap":
+            close(run_first, run_last)
+            x = tap(run_last + 0.4)
+            run_first, run_last = x, None
+            continue
+        gates, regions = island
+        fingers = len(gates)
+        width = 0.58 + fingers * l + (fingers - 1) * 0.28
+        if run_last is not None and x + width - run_first > 14.0:
+            close(run_first, run_last)
+            x = tap(run_last + 0.4)
+            run_first = x
+        pen.rect("diff", x, 0, x + width, w)
+        centers = [x + 0.145] + [x + 0.29 + k * (l + 0.28) + l + 0.14 for k in range(fingers - 1)] + [x + width - 0.145]
+        for center, net in zip(centers, regions):
+            start = licon_column(pen, center, 0, w)
+            pen.rect("li", center - 0.085, start - 0.08, center + 0.085, strap_y["region", net] + 0.16)
+            contacts["region", net].append(center)
+        for k, net in enumerate(gates):
+            gx = x + 0.29 + k * (l + 0.28)
+            center = gx + l / 2
+            pad = max(l, GATE_PAD)
+            pen.rect("poly", gx, -0.56, gx + l, w + 0.13)
+            pen.rect("poly", center - pad / 2, -0.56, center + pad / 2, -0.23)
+            pen.center("licon", center, -0.395, 0.17, 0.17)
+            gate_centers.append(center)
+            if each_gate:
+                pen.rect("li", center - 0.085, -0.81, center + 0.085, -0.23)
+                mcon(pen, center, -0.72)
+                pen.rect("met1", center - 0.16, -0.95, center + 0.16, -0.58)
+                via1(pen, center, -0.77)
+                pins.append(pin_at(pen, net, center, -0.77))
+            else:
+                pen.rect("li", center - 0.085, strap_y["gate", net] - 0.16, center + 0.085, -0.23)
+                contacts["gate", net].append(center)
+        run_last = x + width
+        x = run_last + gap
+    close(run_first, run_last)
+    last = tap(run_last + 0.4) - 0.4
+    pen.rect("npc", min(gate_centers) - 0.19, -0.58, max(gate_centers) + 0.19, -0.21)
+    if kind == "p":
+        pen.rect("nwell", x0 - 0.3, -0.3, last + 0.3, tap_height + 0.3)
+
+    # straps and their pins
+    column_x = column(last + 0.5, parity)
+    for key, y in strap_y.items():
+        pen.rect("met1", min(contacts[key]) - 0.115, y - 0.16, column_x + 0.16, y + 0.16)
+        for cx in contacts[key]:
+            mcon(pen, cx, y)
+        via1(pen, column_x, y)
+        pins.append(pin_at(pen, key[1], column_x, y))
+        column_x += GRID
+    top = max(strap_y.values()) + 0.16
+    bottom = min(list(strap_y.values()) + [-0.95]) - 0.16
+    return column_x - GRID + 0.3, pins, (top, bottom)
+
+
+def licon_column(pen, x, y0, height):
+    count = max(1, int((height - 0.08 + 0.17 + 1e-9) // 0.34))
+    start = nm(y0 + (height - (count * 0.34 - 0.17)) / 2) / 1000
+    for k in range(count):
+        pen.rect("licon", x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
+    return start
+
+
+# Poly resistors
+
+HEAD = 2.3
+
+
+def res_group(pen, x0, chains, parity):
+    """res_high_po bars hanging down from y = 0, each chain of an even number of bars joined
+    at alternate ends. Returns the right edge and the pins of the chain ends at the top."""
+    pins, x, lowest = [], x0, 0.0
+    pitch_of = {0.35: 1.0, 0.69: 2.0, 1.41: 2.0}
+    bars = []
+    for chain in chains:
+        width, total, count, first, last = chain[:5]
+        join_layer = chain[5] if len(chain) > 5 else "met1"
+        length = nm(total / count) / 1000
+        pitch = pitch_of[width]
+        own = []
+        for k in range(count):
+            cx = column(x + width / 2, parity) if not own else own[-1] + pitch
+            own.append(cx)
+            bars.append((cx, width, length))
+        x = own[-1] + pitch / 2
+        chain_bars = list(zip(own, [length] * count))
+        chain_pins = {0: first, count - 1: last}
+        for k, (cx, _) in enumerate(chain_bars):
+            if k in chain_pins:
+                pins.append(pin_at(pen, chain_pins[k], cx, -0.6))
+                via1(pen, cx, -0.6)
+        # joins: bottoms of (0, 1), (2, 3), tops of (1, 2), (3, 4)
+        for k in range(count - 1):
+            a, b = chain_bars[k][0], chain_bars[k + 1][0]
+            if k % 2 == 0:
+                y = -(2 * HEAD + length) + 1.15
+                if join_layer == "met2":
+                    via1(pen, a, y)
+                    via1(pen, b, y)
+                    pen.rect("met2", a - 0.14, y - 0.16, b + 0.14, y + 0.16)
+                else:
+                    pen.rect("met1", a - 0.115, y - 0.16, b + 0.115, y + 0.16)
+            else:
+                pen.rect("met1", a - 0.115, -1.31, b + 0.115, -0.99)
+        lowest = min(lowest, -(2 * HEAD + length))
+    for cx, width, length in bars:
+        left = cx - width / 2
+        bottom = -(2 * HEAD + length)
+        pen.rect("poly", left, bottom, left + width, 0)
+        pen.rect("polyres", left, bottom + HEAD, left + width, -HEAD)
+        for head_top in (0.0, bottom + HEAD):
+            slots = max(1, int((width - 0.16 + 0.17 + 1e-9) // 0.36))
+            start = cx - (slots * 0.36 - 0.17) / 2
+            for k in range(slots):
+                pen.rect("licon", start + k * 0.36, head_top - 2.1, start + k * 0.36 + 0.19, head_top - 0.1)
+            pen.rect("li", start, head_top - 2.18, start + slots * 0.36 - 0.17, head_top - 0.02)
+            mcon(pen, cx, head_top - 1.15)
+            pen.rect("met1", cx - 0.115, head_top - 1.31, cx + 0.115, head_top - 0.45)
+    left = bars[0][0] - bars[0][1] / 2 - 0.2
+    right = bars[-1][0] + bars[-1][1] / 2 + 0.2
+    for layer in ("rpm", "psdm", "npc"):
+        pen.rect(layer, left, lowest - 0.2, right, 0.2)
+    return right, pins, lowest - 0.2
+
+
+# MIM capacitors
+
+def mim(pen, x, y, size_x, size_y, margins=(0.14, 0.14, 0.14, 0.14)):
+    """capm with its met3 bottom plate (margins left, bottom, right, top) and met4 over
+    a via3 grid. Returns nothing: the caller wires both plates."""
+    left, bottom, right, top = margins
+    pen.rect("met3", x - left, y - bottom, x + size_x + right, y + size_y + top)
+    pen.rect("capm", x, y, x + size_x, y + size_y)
+    pen.rect("met4", x, y, x + size_x, y + size_y)
+    count_x = max(1, int((size_x - 0.6) // 1.0) + 1)
+    count_y = max(1, int((size_y - 0.6) // 1.0) + 1)
+    step_x = (size_x - 0.6) / max(1, count_x - 1) if count_x > 1 else 0
+    step_y = (size_y - 0.6) / max(1, count_y - 1) if count_y > 1 else 0
+    for i in range(count_x):
+        for j in range(count_y):
+            cx = x + 0.3 + i * step_x if count_x > 1 else x + size_x / 2
+            cy = y + 0.3 + j * step_y if count_y > 1 else y + size_y / 2
+            pen.center("via3", round(cx / 0.005) * 0.005, round(cy / 0.005) * 0.005, 0.2, 0.2)
+
+
+# Channel of met3 tracks
+
+class Channel:
+    """One met3 track per net, packed by the left-edge rule, with met2 drops from each pin.
+    Pins on met4 drop on met4 and land with a via3."""
+
+    def __init__(self, y0, order=()):
+        self.y0, self.order = y0, list(order)
+
+    def route(self, pen, pins, through=(), reach=None, bottom_nets=(), top_nets=(), top_row=None):
+        reach = reach or {}
+        spans = {}
+        for pin in pins:
+            low, high = spans.get(pin.net, (pin.x, pin.x))
+            spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+        for net, (low, high) in reach.items():
+            a, b = spans.get(net, (low, high))
+            spans[net] = (min(a, low), max(b, high))
+        rows = []
+        track = {}
+        forced = [(net, 0) for net in bottom_nets if net in spans]
+
+        def place(net, row_index):
+            while len(rows) <= row_index:
+                rows.append([])
+            rows[row_index].append(spans[net])
+            track[net] = row_index
+
+        for net, row_index in forced:
+            place(net, row_index)
+        rest = sorted((net for net in spans if net not in track and net not in top_nets), key=lambda n: spans[n][0])
+        start = 1 if forced else 0
+        for net in rest:
+            low, high = spans[net]
+            index = start
+            while index < len(rows) and any(not (high + 1.0 < a or low - 1.0 > b) for a, b in rows[index]):
+                index += 1
+            place(net, index)
+        self.rows = len(rows)
+        self.x = spans
+        self.lonely = [net for net in spans if sum(pin.net == net for pin in pins) < 2]
+        for net in top_nets:
+            if net in spans:
+                place(net, top_row if top_row is not None else len(rows))
+        self.y = {net: self.y0 + 0.5 + TRACK_PITCH * index for net, index in track.items()}
+
+        drops = []
+        for net, (low, high) in spans.items():
+            y = self.y[net]
+            pen.rect("met3", min(low - 0.25, high - 0.6), y - 0.17, high + 0.25, y + 0.17)
+        for pin in pins:
+            y = self.y[pin.net]
+            layer = "met4" if pin.layer == "met4" else "met2"
+            width = 0.3 if layer == "met4" else 0.28
+            pen.rect(layer, pin.x - width / 2, min(pin.y, y), pin.x + width / 2, max(pin.y, y))
+            (via3 if layer == "met4" else via2)(pen, pin.x, y, 0.34)
+            drops.append((layer, pin.net, pin.x, min(pin.y, y), max(pin.y, y)))
+        for layer, net, x, low, high in through:
+            drops.append((layer, net, x, low, high))
+        clashes = []
+        for i, a in enumerate(drops):
+            for b in drops[i + 1:]:
+                if a[0] == b[0] and a[1] != b[1] and abs(a[2] - b[2]) < 0.5 and a[3] < b[4] + 0.5 and b[3] < a[4] + 0.5:
+                    clashes.append((a, b))
+        if clashes:
+            raise SystemExit(f"channel at {self.y0}: drops clash: {clashes[:4]}")
+        return self.y
+
+
+# Stage netlist as device groups
+
+def fingers(count, drain, gate, source):
+    """One island of count fingers, sources at both ends when count is even."""
+    regions = [source if k % 2 == 0 else drain for k in range(count + 1)]
+    return [gate] * count, regions
+
+
+NFET = {"kind": "n", "tap": "vss"}
+PFET = {"kind": "p", "tap": "vdd"}
+
+
+def input_pair():
+    """Ten fingers a side in the order A BB AA BB AA BB AA BB AA BB A, which puts both
+    centroids on the middle finger pair, with a shorted dummy at each end."""
+    dummy = (["vss"], ["vss", "vss"])
+    side_a = lambda count: fingers(count, "drain_p", "gate_p", "source_p")
+    side_b = lambda count: fingers(count, "drain_n", "gate_n", "source_n")
+    order = [side_a(1)] + [side_b(2), side_a(2)] * 4 + [side_b(2), side_a(1)]
+    return dict(NFET, lvt=True, w=0.6, l=0.35, islands=[dummy] + order + [dummy], gap=0.45)
+
+
+def bias_bars(name, total, count, first, last, width=0.35, join="met1"):
+    return (width, total, count, first, last, join)
+
+
+NMOS_BAND = [
+    ("res", [bias_bars("bias_p", 360, 8, "gate_p", "replica_gate"),
+             bias_bars("bias_n", 360, 8, "gate_n", "replica_gate")]),
+    ("mos", input_pair()),
+    # degeneration: P and N bars interdigitated between shorted dummy pairs
+    ("res", [(1.41, 20.5, 2, "vss", "vss"),
+             (1.41, 20.5, 2, "source_p", "vss", "met2"),
+             (1.41, 20.5, 2, "source_n", "vss"),
+             (1.41, 20.5, 2, "vss", "vss")]),
+    ("mos", dict(NFET, lvt=True, w=0.6, l=0.35, islands=[
+        fingers(2, "replica_mid", "replica_gate", "replica_source"),
+        fingers(2, "load_sink_mid", "load_gate", "load_sink_source"),
+        fingers(1, "tail_sense", "replica_gate", "tail_sense_source"),
+        fingers(1, "tail_ref", "replica_gate", "tail_ref_source")])),
+    ("mos", dict(NFET, w=0.6, l=0.35, islands=[
+        fingers(2, "replica_gate", "ibias", "replica_mid"),
+        fingers(2, "pbias", "ibias", "load_sink_mid")])),
+    ("res", [bias_bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
+             bias_bars("load_delay", 270, 6, "replica_gate", "load_gate"),
+             bias_bars("tail_sense_res", 49.2, 2, "tail_sense_source", "vss"),
+             bias_bars("tail_ref_res", 49.2, 2, "tail_ref_source", "vss"),
+             bias_bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
+    ("res", [(0.69, 52, 2, "replica_source", "vss"),
+             (0.69, 52, 2, "load_sink_source", "vss")]),
+    # 16/1 error pair as two 8 um fingers each
+    ("mos", dict(NFET, lvt=True, w=8, l=1, islands=[
+        fingers(2, "error_sense", "sense", "tail_sense"),
+        fingers(2, "cmfb", "vcm", "tail_ref")])),
+    ("mos", dict(NFET, w=0.6, l=0.35, islands=[
+        fingers(10, "outn", "ibias", "drain_p"),
+        fingers(10, "outp", "ibias", "drain_n")])),
+    ("mos", dict(NFET, w=0.42, l=0.25, islands=[
+        fingers(1, "pdb", "pd", "vss"),
+        fingers(1, "ibias", "pd", "vss"),
+        fingers(1, "outp", "pd", "vss"),
+        fingers(1, "outn", "pd", "vss")])),
+    ("res", [bias_bars("sense_p", 360, 8, "outp", "sense"),
+             bias_bars("sense_n", 360, 8, "outn", "sense")]),
+]
+
+PMOS_BAND = [
+    ("mos", dict(PFET, w=0.42, l=0.25, islands=[
+        fingers(1, "pdb", "pd", "vdd"),
+        fingers(1, "pbias", "pdb", "vdd"),
+        fingers(1, "cmfb", "pdb", "vdd"),
+        fingers(1, "error_sense", "pdb", "vdd")])),
+    ("mos", dict(PFET, w=0.5, l=0.5, islands=[
+        fingers(2, "error_sense", "error_sense", "vdd"),
+        fingers(2, "cmfb", "cmfb", "vdd"),
+        fingers(5, "outp", "cmfb", "vdd"),
+        fingers(5, "outn", "cmfb", "vdd")])),
+    ("mos", dict(PFET, w=0.5, l=4, islands=[
+        fingers(4, "pbias", "pbias", "vdd")] + [fingers(5, "outp", "pbias", "vdd")] * 3
+        + [fingers(5, "outn", "pbias", "vdd")] * 3)),
+]
+
+# Mixer order 0p 1p 2p 3p 0n 1n 2n 3n at a 2 um pitch: each phase line taps the middle
+# of its two switches, so every switch sees the same length of line.
+PATHS = [(k, side) for side in "pn" for k in range(4)]
+SWITCH_PITCH = 2.0
+SWITCHES = dict(NFET, lvt=True, w=2.5, l=0.15, each_gate=True, gap=SWITCH_PITCH - 0.73,
+                islands=[([f"ph{k}"], [f"plate_{k}{side}", f"out{side}"]) for k, side in PATHS[:4]] + ["tap"]
+                + [([f"ph{k}"], [f"plate_{k}{side}", f"out{side}"]) for k, side in PATHS[4:]])
+PLATE_CLAMPS = dict(NFET, w=0.42, l=0.25,
+                    islands=[fingers(1, f"plate_{k}{side}", "pd", "vss") for k, side in PATHS])
+
+
+def place_band(pen, x0, items, parity, gap=1.5):
+    """Items side by side from x0, each hanging from y = 0 away from the channel."""
+    pins, x, depth = [], x0, 0.0
+    for kind, spec in items:
+        if kind == "res":
+            right, found, lowest = res_group(pen.moved(0, -0.4), x + 0.5, spec, parity)
+            depth = min(depth, lowest - 0.4)
+        else:
+            probe = Pen(pen.layout, pen.layout.create_cell("probe"))
+            _, _, (top, bottom) = mos_group(probe, 0, spec, parity)
+            pen.layout.delete_cell(probe.cell.cell_index())
+            right, found, _ = mos_group(pen.moved(0, -top - 0.3), x, spec, parity)
+            depth = min(depth, bottom - top - 0.3)
+        pins += found
+        x = right + gap
+    return x, pins, depth
+
+
+# Path capacitor array
+
+UNIT = 14.0
+RING = 3.0
+
+
+def path_array(pen):
+    """Eight 14 um halves in two rows, row 1 holding 0a 1a 2a 3a and row 0 3b 2b 1b 0b, so
+    each path's pair is point-symmetric about the array centre, inside a ring of shorted
+    dummy strips tied to vss. Pins come out at the top edge; the ring also drops to y = 0."""
+    columns = [6.35 + 16 * c for c in range(4)]
+    rows = [5.0, 21.0]
+    top_ring = 37.0
+    top_edge = top_ring + RING + 1.9
+    pins, down = [], []
+
+    def unit(x, y, top_net, bottom_net, tie_x, wire):
+        mim(pen, x, y, UNIT, UNIT, (0.14, 0.14, 0.14, 0.6))
+        via2(pen, tie_x, y + UNIT + 0.3)
+        pen.rect("met2", tie_x - 0.14, y + UNIT + 0.3, tie_x + 0.14, top_edge)
+        pins.append(pin_at(pen, bottom_net, tie_x, top_edge))
+        for x1, y1, x2, y2 in wire:
+            pen.rect("met4", x1, y1, x2, y2)
+        pins.append(pin_at(pen, top_net, wire[-1][0] + 0.15, top_edge, "met4"))
+
+    for c, x in enumerate(columns):
+        k = c
+        unit(x, rows[1], f"plate_{k}p", f"plate_{k}n", x + 2.65,
+             [(x + 6.85, rows[1] + UNIT, x + 7.15, top_edge)])
+        k = 3 - c
+        unit(x, rows[0], f"plate_{k}n", f"plate_{k}p", x + 10.65,
+             [(x + 13.2, rows[0] + UNIT, x + 13.5, rows[0] + UNIT + 1.15),
+              (x + 13.2, rows[0] + UNIT + 0.85, x + 15.15, rows[0] + UNIT + 1.15),
+              (x + 14.85, rows[0] + UNIT + 0.85, x + 15.15, top_edge)])
+
+    # dummy ring: each strip's top plate is tied to its bottom plate on the outer margin
+    def strip(x1, y1, x2, y2, side):
+        margins = {"left": (0.6, 0.14, 0.14, 0.14), "right": (0.14, 0.14, 0.6, 0.14),
+                   "bottom": (0.14, 0.6, 0.14, 0.14), "top": (0.14, 0.14, 0.14, 0.6)}[side]
+        mim(pen, x1, y1, x2 - x1, y2 - y1, margins)
+        if side in ("left", "right"):
+            tx, ty = (x1 - 0.35 if side == "left" else x2 + 0.35), (y1 + y2) / 2
+            pen.rect("met4", min(tx, x1 + 0.5) - 0.25, ty - 0.25, max(tx, x2 - 0.5) + 0.25, ty + 0.25)
+            via3(pen, tx, ty)
+            return tx
+        tx, ty = x1 + 3.65, (y1 - 0.35 if side == "bottom" else y2 + 0.35)
+        pen.rect("met4", tx - 0.25, min(ty, y2 - 0.5) - 0.25, tx + 0.25, max(ty, y1 + 0.5) + 0.25)
+        via3(pen, tx, ty)
+        return ty
+
+    left_x = strip(1.35, 0.0, 1.35 + RING, top_ring + RING, "left")
+    right_x = strip(70.65, 0.0, 70.65 + RING, top_ring + RING, "right")
+    for tie_x in (left_x, right_x):
+        via2(pen, tie_x, top_ring + RING - 0.4)
+        pen.rect("met2", tie_x - 0.14, top_ring + RING - 0.4, tie_x + 0.14, top_edge)
+        pins.append(pin_at(pen, "vss", tie_x, top_edge))
+        via2(pen, tie_x, 0.4)
+        down.append(pen.point(tie_x, 0.4))
+    strip(6.35, 0.0, 68.35, RING, "bottom")
+    via2(pen, 8.0, -0.3)
+    down.append(pen.point(8.0, -0.3))
+    wires = sorted([c + 7 for c in columns] + [c + 15 for c in columns])
+    edges = [6.35] + [x for w in wires[:-1] for x in (w - 1.0, w + 1.0)] + [wires[-1] - 1.0]
+    for x1, x2 in zip(edges[0::2], edges[1::2]):
+        strip(x1, top_ring, x2, top_ring + RING, "top")
+        tie_x = x1 + 1.65
+        via2(pen, tie_x, top_ring + RING + 0.3)
+        pen.rect("met2", tie_x - 0.14, top_ring + RING + 0.3, tie_x + 0.14, top_edge)
+        pins.append(pin_at(pen, "vss", tie_x, top_edge))
+    return pins, down, top_edge
+
+
+# One stage
+
+CAP = 22.2
+SPINE_ROWS = 40
+MIXER_ROWS = 14
+CORE_X = 33.0
+ARRAY_WIDTH = 76.0
+
+
+def stage(layout, cell, tile_x):
+    """Draws one stage with its left edge at tile_x. Returns what the top level wires."""
+    pen = Pen(layout, cell, tile_x, 0.0)
+    spine_bottom = 90.0
+    spine_top = spine_bottom + 1.0 + TRACK_PITCH * (SPINE_ROWS - 1)
+
+    # bands on both sides of the spine
+    nmos_right, nmos_pins, nmos_depth = place_band(pen.moved(0, spine_bottom - 0.5), CORE_X, NMOS_BAND, 0)
+    pmos_right, pmos_pins, pmos_depth = place_band(pen.moved(0, spine_top + 0.5, flip=True), CORE_X, PMOS_BAND, 1)
+    mixer_x = float(int(max(nmos_right, pmos_right)) + 2)
+
+    # switches and plate clamps above the spine, phases above them
+    switch_right, switch_pins, switch_depth = place_band(pen.moved(mixer_x, spine_top + 0.5, flip=True), 0.0,
+                                                         [("mos", SWITCHES), ("mos", PLATE_CLAMPS)], 1)
+    gate_pins = [pin for pin in switch_pins if pin.net.startswith("ph")]
+    switch_pins = [pin for pin in switch_pins if not pin.net.startswith("ph")]
+    gate_y = gate_pins[0].y
+    phase_y = {k: gate_y + 1.3 + TRACK_PITCH * k for k in range(4)}
+    trunks = {}
+    top_pen = Pen(layout, cell)
+    for k in range(4):
+        ends = sorted(pin.x for pin in gate_pins if pin.net == f"ph{k}")
+        y = phase_y[k]
+        top_pen.rect("met3", ends[0] - 0.25, y - 0.17, ends[1] + 0.25, y + 0.17)
+        for x in ends:
+            top_pen.rect("met2", x - 0.14, gate_y, x + 0.14, y)
+            via2(top_pen, x, y, 0.34)
+        trunks[k] = (ends[0] + ends[1]) / 2
+        via3(top_pen, trunks[k], y, 0.34)
+    phase_top = phase_y[3] + 0.5
+
+    # path capacitor array under the mixer channel
+    mixer_bottom = spine_bottom - 0.6 - (1.0 + TRACK_PITCH * (MIXER_ROWS - 1))
+    array_pen = pen.moved(mixer_x, mixer_bottom - 41.9)
+    array_pins, ring_down, _ = path_array(array_pen)
+    plate_pins = [pin for pin in switch_pins if pin.net.startswith("plate")]
+    switch_pins = [pin for pin in switch_pins if not pin.net.startswith("plate")]
+    mixer = Channel(mixer_bottom)
+    mixer.route(top_pen, plate_pins + array_pins)
+    if mixer.rows > MIXER_ROWS:
+        raise SystemExit(f"mixer channel needs {mixer.rows} rows")
+    through = [("met2", pin.net, pin.x, mixer_bottom, pin.y) for pin in plate_pins]
+
+    # input coupling and load delay capacitors left of the spine
+    cap_pins = []
+    cap_x = 1.5
+    cn_y = spine_top - 0.3 - CAP
+    cp_y = cn_y - 2.0 - CAP
+    delay_y = cp_y - 2.0 - CAP
+    for y in (cn_y, cp_y):
+        mim(pen, cap_x, y, CAP, CAP)
+    mim(pen, cap_x, delay_y, CAP, CAP, (0.14, 0.14, 0.6, 0.14))
+    wires = [("gate_n", cn_y + CAP - 0.3, 27.0), ("gate_p", cp_y + CAP - 1.0, 26.0), ("load_gate", delay_y + CAP - 1.0, 28.0)]
+    for net, y, x in wires:
+        pen.rect("met4", cap_x + CAP - 0.5, y - 0.15, x + 0.15, y + 0.15)
+        cap_pins.append(pin_at(pen, net, x, y, "met4"))
+    via2(pen, cap_x + CAP + 0.35, delay_y + 1.0)
+    pen.rect("met2", cap_x + CAP + 0.2, delay_y + 1.0 - 0.14, 30.14, delay_y + 1.0 + 0.14)
+
+    # rails
+    bottom = min(spine_bottom - 0.5 + nmos_depth, mixer_bottom - 41.9) - 2.0
+    vss_rail, pd_rail = bottom, bottom - 1.5
+    vdd_rail = max(spine_top + 0.5 - pmos_depth, phase_top) + 1.0
+    rail_pins = [pin_at(pen, "vss", 30.0, vss_rail), pin_at(pen, "pd", 32.0, pd_rail), pin_at(pen, "vdd", 29.5, vdd_rail)]
+    for x, y in ring_down:
+        top_pen.rect("met2", x - 0.14, vss_rail, x + 0.14, y)
+        via2(top_pen, x, vss_rail)
+    for pin in rail_pins:
+        if pin.net != "vdd":
+            via2(top_pen, pin.x, pin.y)
+
+    width = float(int(mixer_x + ARRAY_WIDTH + 2.0) // 2 * 2)
+    spine = Channel(spine_bottom)
+    reach = {"outp": (CORE_X, width + 2.0), "outn": (CORE_X, width + 2.0)}
+    spine.route(top_pen, nmos_pins + pmos_pins + switch_pins + cap_pins + rail_pins, through=through,
+                reach={net: (tile_x + a, tile_x + b) for net, (a, b) in reach.items()},
+                bottom_nets=["outp"], top_nets=["outn"], top_row=SPINE_ROWS - 1)
+    if spine.rows > SPINE_ROWS - 1:
+        raise SystemExit(f"spine needs {spine.rows} rows")
+    return dict(width=width, spine=spine, trunks=trunks, vss_rail=vss_rail, pd_rail=pd_rail, vdd_rail=vdd_rail,
+                phase_top=phase_top, phase_y=phase_y, cp_y=cp_y, cn_y=cn_y)
+
+
+# Both stages, rails, phase feed and ports
+
+def main(target):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("jamrel_filter")
+    pen = Pen(layout, top)
+
+    first = stage(layout, top, 0.0)
+    # The next stage's coupling capacitors start 1.36 um into its tile, and the
+    # output tracks run 1.6 um past this tile's edge to land on them.
+    pitch = float(int(first["width"]))
+    second = stage(layout, top, pitch)
+    right = pitch + second["width"]
+
+    # rails shared by both stages
+    pen.rect("met3", 0, first["vss_rail"] - 0.3, right, first["vss_rail"] + 0.3)
+    pen.rect("met3", 0, first["pd_rail"] - 0.3, right, first["pd_rail"] + 0.3)
+    pen.rect("met2", 0, first["vdd_rail"] - 0.3, right, first["vdd_rail"] + 0.3)
+
+    # Phase feed: each port sits halfway between its two trunks, and the stub, feed,
+    # trunk and tap add up to the same length for all sixteen switches.
+    feed_y = {k: first["vdd_rail"] + 1.5 + TRACK_PITCH * k for k in range(4)}
+    top_edge = feed_y[3] + 1.5
+    for k in range(4):
+        x1, x2 = first["trunks"][k], second["trunks"][k]
+        y = feed_y[k]
+        port_x = (x1 + x2) / 2
+        pen.rect("met3", x1 - 0.25, y - 0.17, x2 + 0.25, y + 0.17)
+        for tile, x in ((first, x1), (second, x2)):
+            pen.rect("met4", x - 0.15, tile["phase_y"][k], x + 0.15, y)
+            via3(pen, x, y, 0.34)
+        via3(pen, port_x, y, 0.34)
+        pen.rect("met4", port_x - 0.15, y, port_x + 0.15, top_edge)
+        pen.label("met4", f"ph{k}", port_x, top_edge - 0.2)
+
+    # ports and probed nets
+    for index, (tile, offset) in enumerate(((first, 0.0), (second, pitch)), start=1):
+        spine = tile["spine"]
+        for net, name in (("ibias", f"ib{index}"), ("vcm", f"vcm{index}"), ("sense", f"xstage{index}/sense")):
+            pen.label("met3", name, spine.x[net][0] + 0.1, spine.y[net])
+    pen.label("met3", "inp", 1.5, first["cp_y"] + 2.0)
+    pen.label("met3", "inn", 1.5, first["cn_y"] + 2.0)
+    spine = second["spine"]
+    pen.label("met3", "outp", right + 1.0, spine.y["outp"])
+    pen.label("met3", "outn", right + 1.0, spine.y["outn"])
+    pen.label("met2", "vdd", 1.0, first["vdd_rail"])
+    pen.label("met3", "vss", 1.0, first["vss_rail"])
+    pen.label("met3", "pd", 1.0, first["pd_rail"])
+
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    box = top.dbbox()
+    print(f"jamrel_filter: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/jamrel_filter.gds")
