@@ -104,7 +104,7 @@ def mos_group(pen, x0, spec, parity):
     islands, tap_net = spec["islands"], spec["tap"]
     devices = [island for island in islands if island != "tap"]
     each_gate = spec.get("each_gate", False)
-    region_nets = [tap_net] + [net for gates, regions in devices for net in regions]
+    region_nets = spec.get("straps") or [tap_net] + [net for gates, regions in devices for net in regions]
     region_nets = list(dict.fromkeys(region_nets))
     gate_nets = [] if each_gate else list(dict.fromkeys(net for gates, regions in devices for net in gates))
     strap_y = {("region", net): w + 0.45 + 0.62 * index for index, net in enumerate(region_nets)}
@@ -303,7 +303,7 @@ class Channel:
             spans[net] = (min(a, low), max(b, high))
         rows = []
         track = {}
-        forced = [(net, 0) for net in bottom_nets if net in spans]
+        forced = [(net, row) for row, net in enumerate(bottom_nets) if net in spans]
 
         def place(net, row_index):
             while len(rows) <= row_index:
@@ -314,7 +314,7 @@ class Channel:
         for net, row_index in forced:
             place(net, row_index)
         rest = sorted((net for net in spans if net not in track and net not in top_nets), key=lambda n: spans[n][0])
-        start = 1 if forced else 0
+        start = len(forced)
         for net in rest:
             low, high = spans[net]
             index = start
@@ -406,18 +406,20 @@ NMOS_BAND = [
     ("mos", dict(NFET, lvt=True, w=8, l=1, islands=[
         fingers(2, "error_sense", "sense", "tail_sense"),
         fingers(2, "cmfb", "vcm", "tail_ref")])),
-    ("mos", dict(NFET, w=0.6, l=0.35, islands=[
-        fingers(10, "outn", "ibias", "drain_p"),
-        fingers(10, "outp", "ibias", "drain_n")])),
     ("mos", dict(NFET, w=0.42, l=0.25, islands=[
         fingers(1, "pdb", "pd", "vss"),
-        fingers(1, "ibias", "pd", "vss"),
+        fingers(1, "ibias", "pd", "vss")])),
+    ("mos", dict(NFET, w=0.6, l=0.35, straps=["drain_p", "outn", "vss", "outp", "drain_n"], islands=[
+        fingers(10, "outn", "ibias", "drain_p"),
+        fingers(10, "outp", "ibias", "drain_n")])),
+    ("mos", dict(NFET, w=0.42, l=0.25, straps=["outp", "vss", "outn"], islands=[
         fingers(1, "outp", "pd", "vss"),
         fingers(1, "outn", "pd", "vss")])),
     ("res", [bias_bars("sense_p", 360, 8, "outp", "sense"),
              bias_bars("sense_n", 360, 8, "outn", "sense")]),
 ]
 
+# Output straps run with vdd or vss between outp and outn, and apart from pbias.
 PMOS_BAND = [
     ("mos", dict(PFET, w=0.42, l=0.25, islands=[
         fingers(1, "pdb", "pd", "vdd"),
@@ -426,12 +428,13 @@ PMOS_BAND = [
         fingers(1, "error_sense", "pdb", "vdd")])),
     ("mos", dict(PFET, w=0.5, l=0.5, islands=[
         fingers(2, "error_sense", "error_sense", "vdd"),
-        fingers(2, "cmfb", "cmfb", "vdd"),
+        fingers(2, "cmfb", "cmfb", "vdd")])),
+    ("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd")])),
+    ("mos", dict(PFET, w=0.5, l=4, straps=["outp", "vdd", "outn"],
+                 islands=[fingers(5, "outp", "pbias", "vdd")] * 3 + [fingers(5, "outn", "pbias", "vdd")] * 3)),
+    ("mos", dict(PFET, w=0.5, l=0.5, straps=["outp", "vdd", "outn"], islands=[
         fingers(5, "outp", "cmfb", "vdd"),
         fingers(5, "outn", "cmfb", "vdd")])),
-    ("mos", dict(PFET, w=0.5, l=4, islands=[
-        fingers(4, "pbias", "pbias", "vdd")] + [fingers(5, "outp", "pbias", "vdd")] * 3
-        + [fingers(5, "outn", "pbias", "vdd")] * 3)),
 ]
 
 # Mixer order 0p 1p 2p 3p 0n 1n 2n 3n at a 2 um pitch: each phase line taps the middle
@@ -571,8 +574,8 @@ def stage(layout, cell, tile_x):
         for x in ends:
             top_pen.rect("met2", x - 0.14, gate_y, x + 0.14, y)
             via2(top_pen, x, y, 0.34)
-        trunks[k] = (ends[0] + ends[1]) / 2
-        via3(top_pen, trunks[k], y, 0.34)
+        trunks[k] = ((ends[0] + ends[1]) / 2, y)
+        via3(top_pen, trunks[k][0], y, 0.34)
     phase_top = phase_y[3] + 0.5
 
     # path capacitor array under the mixer channel
@@ -617,14 +620,14 @@ def stage(layout, cell, tile_x):
 
     width = float(int(mixer_x + ARRAY_WIDTH + 2.0) // 2 * 2)
     spine = Channel(spine_bottom)
-    reach = {"outp": (CORE_X, width + 2.0), "outn": (CORE_X, width + 2.0)}
+    reach = {"outp": (width - 5.0, width + 2.0), "outn": (width - 5.0, width + 2.0)}
     spine.route(top_pen, nmos_pins + pmos_pins + switch_pins + cap_pins + rail_pins, through=through,
                 reach={net: (tile_x + a, tile_x + b) for net, (a, b) in reach.items()},
-                bottom_nets=["outp"], top_nets=["outn"], top_row=SPINE_ROWS - 1)
+                bottom_nets=["outp", "vss"], top_nets=["outn"], top_row=SPINE_ROWS - 1)
     if spine.rows > SPINE_ROWS - 1:
         raise SystemExit(f"spine needs {spine.rows} rows")
     return dict(width=width, spine=spine, trunks=trunks, vss_rail=vss_rail, pd_rail=pd_rail, vdd_rail=vdd_rail,
-                phase_top=phase_top, phase_y=phase_y, cp_y=cp_y, cn_y=cn_y)
+                phase_top=phase_top, cp_y=cp_y, cn_y=cn_y)
 
 
 # Both stages, rails, phase feed and ports
@@ -649,15 +652,16 @@ def main(target):
 
     # Phase feed: each port sits halfway between its two trunks, and the stub, feed,
     # trunk and tap add up to the same length for all sixteen switches.
-    feed_y = {k: first["vdd_rail"] + 1.5 + TRACK_PITCH * k for k in range(4)}
+    feed_y = {k: first["vdd_rail"] + 1.5 + 1.5 * k for k in range(4)}
     top_edge = feed_y[3] + 1.5
     for k in range(4):
-        x1, x2 = first["trunks"][k], second["trunks"][k]
+        trunks = first["trunks"][k], second["trunks"][k]
         y = feed_y[k]
-        port_x = (x1 + x2) / 2
+        x1, x2 = trunks[0][0], trunks[1][0]
+        port_x = x1 + pitch / 2
         pen.rect("met3", x1 - 0.25, y - 0.17, x2 + 0.25, y + 0.17)
-        for tile, x in ((first, x1), (second, x2)):
-            pen.rect("met4", x - 0.15, tile["phase_y"][k], x + 0.15, y)
+        for x, bottom in trunks:
+            pen.rect("met4", x - 0.15, bottom, x + 0.15, y)
             via3(pen, x, y, 0.34)
         via3(pen, port_x, y, 0.34)
         pen.rect("met4", port_x - 0.15, y, port_x + 0.15, top_edge)
