@@ -14,7 +14,8 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # Pin columns sit on a 1 um grid. Pins reaching a channel from below use the whole
-# microns and pins from above the half microns, so their met2 drops never meet.
+# microns and pins from above the half microns, so their met2 drops never meet, and
+# no two pins on one side share a column.
 GRID = 1.0
 TRACK_PITCH = 0.7
 GATE_PAD = 0.33
@@ -84,6 +85,20 @@ def column(x, parity):
     return round(base + steps * GRID, 3)
 
 
+class Columns:
+    """The pin columns taken on one side of the channels, in global x."""
+
+    def __init__(self, parity):
+        self.parity, self.used = parity, set()
+
+    def take(self, x):
+        found = column(x, self.parity)
+        while found in self.used:
+            found = round(found + GRID, 3)
+        self.used.add(found)
+        return found
+
+
 class Pin:
     def __init__(self, net, x, y, layer="met2"):
         self.net, self.x, self.y, self.layer = net, x, y, layer
@@ -96,9 +111,9 @@ def pin_at(pen, net, x, y, layer="met2"):
 
 # Transistors
 
-def mos_group(pen, x0, spec, parity):
+def mos_group(pen, x0, spec, columns):
     """A row of diffusion islands. Source and drain straps lie above the diffusion and gate
-    straps below, one met1 strap per net, with every strap's pin at the row's right end.
+    straps below, one met1 strap per net, each with its pin in a free column over the row.
     In the pen's own frame the pins face +y."""
     w, l, kind = spec["w"], spec["l"], spec["kind"]
     islands, tap_net = spec["islands"], spec["tap"]
@@ -180,17 +195,18 @@ def mos_group(pen, x0, spec, parity):
         pen.rect("nwell", x0 - 0.3, -0.3, last + 0.3, tap_height + 0.3)
 
     # straps and their pins
-    column_x = column(last + 0.5, parity)
+    right = last
     for key, y in strap_y.items():
-        pen.rect("met1", min(contacts[key]) - 0.115, y - 0.16, column_x + 0.16, y + 0.16)
+        column_x = columns.take(pen.dx + min(contacts[key])) - pen.dx
+        pen.rect("met1", min(contacts[key] + [column_x]) - 0.16, y - 0.16, max(contacts[key] + [column_x]) + 0.16, y + 0.16)
         for cx in contacts[key]:
             mcon(pen, cx, y)
         via1(pen, column_x, y)
         pins.append(pin_at(pen, key[1], column_x, y))
-        column_x += GRID
+        right = max(right, column_x + 0.3)
     top = max(strap_y.values()) + 0.16
     bottom = min(list(strap_y.values()) + [-0.95]) - 0.16
-    return column_x - GRID + 0.3, pins, (top, bottom)
+    return right, pins, (top, bottom)
 
 
 def licon_column(pen, x, y0, height):
@@ -206,7 +222,7 @@ def licon_column(pen, x, y0, height):
 HEAD = 2.3
 
 
-def res_group(pen, x0, chains, parity):
+def res_group(pen, x0, chains, columns):
     """res_high_po bars hanging down from y = 0, each chain of an even number of bars joined
     at alternate ends. Returns the right edge and the pins of the chain ends at the top."""
     pins, x, lowest = [], x0, 0.0
@@ -219,7 +235,7 @@ def res_group(pen, x0, chains, parity):
         pitch = pitch_of[width]
         own = []
         for k in range(count):
-            cx = column(x + width / 2, parity) if not own else own[-1] + pitch
+            cx = column(pen.dx + x + width / 2, columns.parity) - pen.dx if not own else own[-1] + pitch
             own.append(cx)
             bars.append((cx, width, length))
         x = own[-1] + pitch / 2
@@ -227,6 +243,9 @@ def res_group(pen, x0, chains, parity):
         chain_pins = {0: first, count - 1: last}
         for k, (cx, _) in enumerate(chain_bars):
             if k in chain_pins:
+                if round(pen.dx + cx, 3) in columns.used:
+                    raise SystemExit(f"resistor pin column {pen.dx + cx} is taken")
+                columns.used.add(round(pen.dx + cx, 3))
                 pins.append(pin_at(pen, chain_pins[k], cx, -0.6))
                 via1(pen, cx, -0.6)
         # joins: bottoms of (0, 1), (2, 3), tops of (1, 2), (3, 4)
@@ -378,23 +397,16 @@ def bias_bars(name, total, count, first, last, width=0.35, join="met1"):
     return (width, total, count, first, last, join)
 
 
-NMOS_BAND = [
-    ("res", [bias_bars("bias_p", 360, 8, "gate_p", "replica_gate"),
-             bias_bars("bias_n", 360, 8, "gate_n", "replica_gate")]),
-    ("mos", input_pair()),
+# Poly resistors hang below the spine.
+RESISTORS = [
+    ("res", [bias_bars("bias_p", 360, 8, "gate_p", "gate_bias"),
+             bias_bars("bias_n", 360, 8, "gate_n", "gate_bias"),
+             bias_bars("return", 180, 4, "replica_gate", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
     ("res", [(1.41, 20.5, 2, "vss", "vss"),
              (1.41, 20.5, 2, "source_p", "vss", "met2"),
              (1.41, 20.5, 2, "source_n", "vss"),
              (1.41, 20.5, 2, "vss", "vss")]),
-    ("mos", dict(NFET, lvt=True, w=0.6, l=0.35, islands=[
-        fingers(2, "replica_mid", "replica_gate", "replica_source"),
-        fingers(2, "load_sink_mid", "load_gate", "load_sink_source"),
-        fingers(1, "tail_sense", "replica_gate", "tail_sense_source"),
-        fingers(1, "tail_ref", "replica_gate", "tail_ref_source")])),
-    ("mos", dict(NFET, w=0.6, l=0.35, islands=[
-        fingers(2, "replica_gate", "ibias", "replica_mid"),
-        fingers(2, "pbias", "ibias", "load_sink_mid")])),
     ("res", [bias_bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
              bias_bars("load_delay", 270, 6, "replica_gate", "load_gate"),
              bias_bars("tail_sense_res", 49.2, 2, "tail_sense_source", "vss"),
@@ -402,39 +414,57 @@ NMOS_BAND = [
              bias_bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
     ("res", [(0.69, 52, 2, "replica_source", "vss"),
              (0.69, 52, 2, "load_sink_source", "vss")]),
-    # 16/1 error pair as two 8 um fingers each
-    ("mos", dict(NFET, lvt=True, w=8, l=1, islands=[
-        fingers(2, "error_sense", "sense", "tail_sense"),
-        fingers(2, "cmfb", "vcm", "tail_ref")])),
-    ("mos", dict(NFET, w=0.42, l=0.25, islands=[
-        fingers(1, "pdb", "pd", "vss"),
-        fingers(1, "ibias", "pd", "vss")])),
-    ("mos", dict(NFET, w=0.6, l=0.35, straps=["drain_p", "outn", "vss", "outp", "drain_n"], islands=[
-        fingers(10, "outn", "ibias", "drain_p"),
-        fingers(10, "outp", "ibias", "drain_n")])),
-    ("mos", dict(NFET, w=0.42, l=0.25, straps=["outp", "vss", "outn"], islands=[
-        fingers(1, "outp", "pd", "vss"),
-        fingers(1, "outn", "pd", "vss")])),
     ("res", [bias_bars("sense_p", 360, 8, "outp", "sense"),
              bias_bars("sense_n", 360, 8, "outn", "sense")]),
 ]
 
-# Output straps run with vdd or vss between outp and outn, and apart from pbias.
-PMOS_BAND = [
-    ("mos", dict(PFET, w=0.42, l=0.25, islands=[
+# Transistors sit above the spine in three rows, the first nearest to it. Output straps
+# run with vdd or vss between outp and outn, and apart from pbias.
+TRANSISTOR_ROWS = [
+    [("mos", input_pair()),
+     ("mos", dict(NFET, lvt=True, w=0.6, l=0.35, islands=[
+         fingers(2, "replica_mid", "replica_gate", "replica_source"),
+         fingers(2, "load_sink_mid", "load_gate", "load_sink_source"),
+         fingers(1, "tail_sense", "replica_gate", "tail_sense_source"),
+         fingers(1, "tail_ref", "replica_gate", "tail_ref_source")])),
+     ("mos", dict(NFET, w=0.6, l=0.35, islands=[
+         fingers(2, "replica_gate", "ibias", "replica_mid"),
+         fingers(2, "pbias", "ibias", "load_sink_mid")])),
+     # 16/1 error pair as four 4 um fingers a side
+     ("mos", dict(NFET, lvt=True, w=4, l=1, islands=[
+         fingers(2, "error_sense", "sense", "tail_sense"),
+         fingers(2, "cmfb", "vcm", "tail_ref"),
+         fingers(2, "cmfb", "vcm", "tail_ref"),
+         fingers(2, "error_sense", "sense", "tail_sense")])),
+     ("mos", dict(NFET, w=0.5, l=4, islands=[(["mirror", "mirror"], ["mirror", "vss", "gate_bias"])])),
+     ("mos", dict(NFET, w=0.42, l=0.25, islands=[
+         fingers(1, "pdb", "pd", "vss"),
+         fingers(1, "ibias", "pd", "vss"),
+         fingers(1, "tail", "pd", "vss"),
+         fingers(1, "mirror", "pd", "vss"),
+         fingers(1, "gate_bias", "pd", "vss")])),
+     ("mos", dict(NFET, w=0.6, l=0.35, straps=["drain_p", "outn", "vss", "outp", "drain_n"], islands=[
+         fingers(10, "outn", "ibias", "drain_p"),
+         fingers(10, "outp", "ibias", "drain_n")])),
+     ("mos", dict(NFET, w=0.42, l=0.25, straps=["outp", "vss", "outn"], islands=[
+         fingers(1, "outp", "pd", "vss"),
+         fingers(1, "outn", "pd", "vss")]))],
+    [("mos", dict(PFET, w=0.42, l=0.25, islands=[
         fingers(1, "pdb", "pd", "vdd"),
         fingers(1, "pbias", "pdb", "vdd"),
         fingers(1, "cmfb", "pdb", "vdd"),
         fingers(1, "error_sense", "pdb", "vdd")])),
-    ("mos", dict(PFET, w=0.5, l=0.5, islands=[
-        fingers(2, "error_sense", "error_sense", "vdd"),
-        fingers(2, "cmfb", "cmfb", "vdd")])),
-    ("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd")])),
-    ("mos", dict(PFET, w=0.5, l=4, straps=["outp", "vdd", "outn"],
-                 islands=[fingers(5, "outp", "pbias", "vdd")] * 3 + [fingers(5, "outn", "pbias", "vdd")] * 3)),
-    ("mos", dict(PFET, w=0.5, l=0.5, straps=["outp", "vdd", "outn"], islands=[
-        fingers(5, "outp", "cmfb", "vdd"),
-        fingers(5, "outn", "cmfb", "vdd")])),
+     ("mos", dict(PFET, w=0.5, l=0.5, islands=[
+         fingers(2, "error_sense", "error_sense", "vdd"),
+         fingers(2, "cmfb", "cmfb", "vdd")])),
+     # servo pair in a well of its own, tied to its tail
+     ("mos", dict(PFET, tap="tail", lvt=True, w=2, l=2, islands=[(["sense", "vcm"], ["mirror", "tail", "gate_bias"])])),
+     ("mos", dict(PFET, w=0.5, l=4, straps=["outp", "vdd"], islands=[fingers(5, "outp", "pbias", "vdd")] * 3)),
+     ("mos", dict(PFET, w=0.5, l=0.5, straps=["outp", "vdd", "outn"], islands=[
+         fingers(5, "outp", "cmfb", "vdd"),
+         fingers(5, "outn", "cmfb", "vdd")]))],
+    [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"), fingers(1, "tail", "pbias", "vdd")])),
+     ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outn"], islands=[fingers(5, "outn", "pbias", "vdd")] * 3))],
 ]
 
 # Mixer order 0p 1p 2p 3p 0n 1n 2n 3n at a 2 um pitch: each phase line taps the middle
@@ -448,22 +478,33 @@ PLATE_CLAMPS = dict(NFET, w=0.42, l=0.25,
                     islands=[fingers(1, f"plate_{k}{side}", "pd", "vss") for k, side in PATHS])
 
 
-def place_band(pen, x0, items, parity, gap=1.5):
+def place_band(pen, x0, items, columns, gap=2.0):
     """Items side by side from x0, each hanging from y = 0 away from the channel."""
     pins, x, depth = [], x0, 0.0
     for kind, spec in items:
         if kind == "res":
-            right, found, lowest = res_group(pen.moved(0, -0.4), x + 0.5, spec, parity)
+            right, found, lowest = res_group(pen.moved(0, -0.4), x + 0.5, spec, columns)
             depth = min(depth, lowest - 0.4)
         else:
             probe = Pen(pen.layout, pen.layout.create_cell("probe"))
-            _, _, (top, bottom) = mos_group(probe, 0, spec, parity)
+            _, _, (top, bottom) = mos_group(probe, 0, spec, Columns(columns.parity))
             pen.layout.delete_cell(probe.cell.cell_index())
-            right, found, _ = mos_group(pen.moved(0, -top - 0.3), x, spec, parity)
+            right, found, _ = mos_group(pen.moved(0, -top - 0.3), x, spec, columns)
             depth = min(depth, bottom - top - 0.3)
         pins += found
         x = right + gap
     return x, pins, depth
+
+
+def place_rows(pen, x0, rows, columns):
+    """Rows of items stacked away from the channel, the first row nearest to it."""
+    pins, right, depth = [], x0, 0.0
+    for items in rows:
+        row_right, found, row_depth = place_band(pen.moved(0, depth - 0.6 if depth else 0.0), x0, items, columns)
+        pins += found
+        right = max(right, row_right)
+        depth += row_depth - (0.6 if depth else 0.0)
+    return right, pins, depth
 
 
 # Path capacitor array
@@ -541,32 +582,75 @@ def path_array(pen):
 # One stage
 
 CAP = 22.2
-SPINE_ROWS = 40
+# top plate, bottom plate
+STACKED = {"above": [(CAP, "load_gate", "vss")], "below": [(CAP, "gate_bias", "vss")]}
+SPINE_ROWS = 29
 MIXER_ROWS = 14
-CORE_X = 33.0
 ARRAY_WIDTH = 76.0
+
+
+def cap_with_pin(pen, x, y, size, net, wire_y, pin_x, margins=(0.14, 0.14, 0.14, 0.14)):
+    """A MIM whose top plate runs out on met4 at wire_y to a pin column."""
+    mim(pen, x, y, size, size, margins)
+    pen.rect("met4", x + size - 1.0, wire_y - 0.15, pin_x + 0.15, wire_y + 0.15)
+    return pin_at(pen, net, pin_x, wire_y, "met4")
+
+
+def plate_tie(pen, x, y, to_x, net, columns):
+    """A via2 on a bottom plate's wide margin, run on met2 to a pin column."""
+    via2(pen, x, y)
+    column_x = columns.take(pen.dx + to_x) - pen.dx
+    pen.rect("met2", x - 0.14, y - 0.14, column_x + 0.14, y + 0.14)
+    return pin_at(pen, net, column_x, y)
 
 
 def stage(layout, cell, tile_x):
     """Draws one stage with its left edge at tile_x. Returns what the top level wires."""
     pen = Pen(layout, cell, tile_x, 0.0)
-    spine_bottom = 90.0
+    top_pen = Pen(layout, cell)
+    above, below = Columns(1), Columns(0)
+    spine_bottom = 100.0
     spine_top = spine_bottom + 1.0 + TRACK_PITCH * (SPINE_ROWS - 1)
 
-    # bands on both sides of the spine
-    nmos_right, nmos_pins, nmos_depth = place_band(pen.moved(0, spine_bottom - 0.5), CORE_X, NMOS_BAND, 0)
-    pmos_right, pmos_pins, pmos_depth = place_band(pen.moved(0, spine_top + 0.5, flip=True), CORE_X, PMOS_BAND, 1)
-    mixer_x = float(int(max(nmos_right, pmos_right)) + 2)
+    # Capacitors left of the core. The coupling capacitors straddle the spine so that the
+    # previous stage's output tracks, the spine's bottom and top rows, land on their plates.
+    caps = []
+    cp_y = spine_bottom + 1.2 - CAP
+    cn_y = spine_top - 1.2
+    caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", spine_bottom + 0.7, 59.0))
+    caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", spine_top - 0.7, 60.0))
+    # The other capacitors stack away from the spine in a second column, each top plate
+    # out on met4 to a pin column of its own and each bottom plate tied on met2.
+    wide = (0.14, 0.14, 0.6, 0.14)
+    pin_x = 61.0
+    ties_x = 26.0 + max(size for side in STACKED.values() for size, _, _ in side) + 2.0
+    extent = {}
+    for side, sign in (("above", 1), ("below", -1)):
+        y = spine_top + 1.5 if sign > 0 else spine_bottom - 1.5
+        for size, top_net, bottom_net in STACKED[side]:
+            low = y if sign > 0 else y - size
+            wire_y = low + 0.5 if sign > 0 else low + size - 0.5
+            caps.append(cap_with_pin(pen, 26.0, low, size, top_net, wire_y, pin_x, wide))
+            caps.append(plate_tie(pen, 26.0 + size + 0.35, low + size / 2, ties_x, bottom_net, above if sign > 0 else below))
+            pin_x += 1.0
+            y = low + size + 2.0 if sign > 0 else low - 2.0
+        extent[side] = y
+    rail_columns = {"vss": below.take(tile_x + ties_x), "pd": below.take(tile_x + ties_x), "vdd": above.take(tile_x + ties_x)}
+    core_x = float(int(max(pin_x, ties_x)) + 4)
+
+    # resistors below the spine, transistors above it
+    res_right, res_pins, res_depth = place_band(pen.moved(0, spine_bottom - 0.5), core_x, RESISTORS, below)
+    mos_right, mos_pins, mos_depth = place_rows(pen.moved(0, spine_top + 0.5, flip=True), core_x, TRANSISTOR_ROWS, above)
+    mixer_x = float(int(max(res_right, mos_right)) + 2)
 
     # switches and plate clamps above the spine, phases above them
     switch_right, switch_pins, switch_depth = place_band(pen.moved(mixer_x, spine_top + 0.5, flip=True), 0.0,
-                                                         [("mos", SWITCHES), ("mos", PLATE_CLAMPS)], 1)
+                                                         [("mos", SWITCHES), ("mos", PLATE_CLAMPS)], above)
     gate_pins = [pin for pin in switch_pins if pin.net.startswith("ph")]
     switch_pins = [pin for pin in switch_pins if not pin.net.startswith("ph")]
     gate_y = gate_pins[0].y
     phase_y = {k: gate_y + 1.3 + TRACK_PITCH * k for k in range(4)}
     trunks = {}
-    top_pen = Pen(layout, cell)
     for k in range(4):
         ends = sorted(pin.x for pin in gate_pins if pin.net == f"ph{k}")
         y = phase_y[k]
@@ -590,27 +674,12 @@ def stage(layout, cell, tile_x):
         raise SystemExit(f"mixer channel needs {mixer.rows} rows")
     through = [("met2", pin.net, pin.x, mixer_bottom, pin.y) for pin in plate_pins]
 
-    # input coupling and load delay capacitors left of the spine
-    cap_pins = []
-    cap_x = 1.5
-    cn_y = spine_top - 0.3 - CAP
-    cp_y = cn_y - 2.0 - CAP
-    delay_y = cp_y - 2.0 - CAP
-    for y in (cn_y, cp_y):
-        mim(pen, cap_x, y, CAP, CAP)
-    mim(pen, cap_x, delay_y, CAP, CAP, (0.14, 0.14, 0.6, 0.14))
-    wires = [("gate_n", cn_y + CAP - 0.3, 27.0), ("gate_p", cp_y + CAP - 1.0, 26.0), ("load_gate", delay_y + CAP - 1.0, 28.0)]
-    for net, y, x in wires:
-        pen.rect("met4", cap_x + CAP - 0.5, y - 0.15, x + 0.15, y + 0.15)
-        cap_pins.append(pin_at(pen, net, x, y, "met4"))
-    via2(pen, cap_x + CAP + 0.35, delay_y + 1.0)
-    pen.rect("met2", cap_x + CAP + 0.2, delay_y + 1.0 - 0.14, 30.14, delay_y + 1.0 + 0.14)
-
     # rails
-    bottom = min(spine_bottom - 0.5 + nmos_depth, mixer_bottom - 41.9) - 2.0
+    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, extent["below"]) - 2.0
     vss_rail, pd_rail = bottom, bottom - 1.5
-    vdd_rail = max(spine_top + 0.5 - pmos_depth, phase_top) + 1.0
-    rail_pins = [pin_at(pen, "vss", 30.0, vss_rail), pin_at(pen, "pd", 32.0, pd_rail), pin_at(pen, "vdd", 29.5, vdd_rail)]
+    vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top, extent["above"]) + 1.0
+    rail_pins = [Pin("vss", rail_columns["vss"], vss_rail), Pin("pd", rail_columns["pd"], pd_rail),
+                 Pin("vdd", rail_columns["vdd"], vdd_rail)]
     for x, y in ring_down:
         top_pen.rect("met2", x - 0.14, vss_rail, x + 0.14, y)
         via2(top_pen, x, vss_rail)
@@ -621,7 +690,7 @@ def stage(layout, cell, tile_x):
     width = float(int(mixer_x + ARRAY_WIDTH + 2.0) // 2 * 2)
     spine = Channel(spine_bottom)
     reach = {"outp": (width - 5.0, width + 2.0), "outn": (width - 5.0, width + 2.0)}
-    spine.route(top_pen, nmos_pins + pmos_pins + switch_pins + cap_pins + rail_pins, through=through,
+    spine.route(top_pen, res_pins + mos_pins + switch_pins + caps + rail_pins, through=through,
                 reach={net: (tile_x + a, tile_x + b) for net, (a, b) in reach.items()},
                 bottom_nets=["outp", "vss"], top_nets=["outn"], top_row=SPINE_ROWS - 1)
     if spine.rows > SPINE_ROWS - 1:
