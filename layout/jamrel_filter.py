@@ -582,8 +582,6 @@ def path_array(pen):
 # One stage
 
 CAP = 22.2
-# top plate, bottom plate
-STACKED = {"above": [(CAP, "load_gate", "vss")], "below": [(CAP, "gate_bias", "vss")]}
 SPINE_ROWS = 29
 MIXER_ROWS = 14
 ARRAY_WIDTH = 76.0
@@ -617,26 +615,15 @@ def stage(layout, cell, tile_x):
     caps = []
     cp_y = spine_bottom + 1.2 - CAP
     cn_y = spine_top - 1.2
-    caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", spine_bottom + 0.7, 59.0))
-    caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", spine_top - 0.7, 60.0))
-    # The other capacitors stack away from the spine in a second column, each top plate
-    # out on met4 to a pin column of its own and each bottom plate tied on met2.
+    caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", spine_bottom + 0.7, 26.0))
+    caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", spine_top - 0.7, 27.0))
+    # The hold capacitor sits under Cp and the load delay capacitor beside the switches.
     wide = (0.14, 0.14, 0.6, 0.14)
-    pin_x = 61.0
-    ties_x = 26.0 + max(size for side in STACKED.values() for size, _, _ in side) + 2.0
-    extent = {}
-    for side, sign in (("above", 1), ("below", -1)):
-        y = spine_top + 1.5 if sign > 0 else spine_bottom - 1.5
-        for size, top_net, bottom_net in STACKED[side]:
-            low = y if sign > 0 else y - size
-            wire_y = low + 0.5 if sign > 0 else low + size - 0.5
-            caps.append(cap_with_pin(pen, 26.0, low, size, top_net, wire_y, pin_x, wide))
-            caps.append(plate_tie(pen, 26.0 + size + 0.35, low + size / 2, ties_x, bottom_net, above if sign > 0 else below))
-            pin_x += 1.0
-            y = low + size + 2.0 if sign > 0 else low - 2.0
-        extent[side] = y
-    rail_columns = {"vss": below.take(tile_x + ties_x), "pd": below.take(tile_x + ties_x), "vdd": above.take(tile_x + ties_x)}
-    core_x = float(int(max(pin_x, ties_x)) + 4)
+    hold_y = cp_y - 2.0 - CAP
+    caps.append(cap_with_pin(pen, 1.5, hold_y, CAP, "gate_bias", hold_y + CAP - 0.5, 28.0, wide))
+    caps.append(plate_tie(pen, 1.5 + CAP + 0.35, hold_y + CAP / 2, 29.0, "vss", below))
+    rail_columns = {"vss": below.take(tile_x + 29.0), "pd": below.take(tile_x + 29.0), "vdd": above.take(tile_x + 29.0)}
+    core_x = 34.0
 
     # resistors below the spine, transistors above it
     res_right, res_pins, res_depth = place_band(pen.moved(0, spine_bottom - 0.5), core_x, RESISTORS, below)
@@ -646,6 +633,11 @@ def stage(layout, cell, tile_x):
     # switches and plate clamps above the spine, phases above them
     switch_right, switch_pins, switch_depth = place_band(pen.moved(mixer_x, spine_top + 0.5, flip=True), 0.0,
                                                          [("mos", SWITCHES), ("mos", PLATE_CLAMPS)], above)
+    delay_x, delay_y = mixer_x + switch_right + 3.0, spine_top + 1.5
+    mim(pen, delay_x, delay_y, CAP, CAP, wide)
+    pen.rect("met4", delay_x - 1.65, delay_y + 0.35, delay_x + 1.0, delay_y + 0.65)
+    caps.append(pin_at(pen, "load_gate", delay_x - 1.5, delay_y + 0.5, "met4"))
+    caps.append(plate_tie(pen, delay_x + CAP + 0.35, delay_y + 1.0, delay_x + CAP + 1.0, "vss", above))
     gate_pins = [pin for pin in switch_pins if pin.net.startswith("ph")]
     switch_pins = [pin for pin in switch_pins if not pin.net.startswith("ph")]
     gate_y = gate_pins[0].y
@@ -675,9 +667,9 @@ def stage(layout, cell, tile_x):
     through = [("met2", pin.net, pin.x, mixer_bottom, pin.y) for pin in plate_pins]
 
     # rails
-    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, extent["below"]) - 2.0
+    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, hold_y) - 2.0
     vss_rail, pd_rail = bottom, bottom - 1.5
-    vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top, extent["above"]) + 1.0
+    vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top, delay_y + CAP + 0.2) + 1.0
     rail_pins = [Pin("vss", rail_columns["vss"], vss_rail), Pin("pd", rail_columns["pd"], pd_rail),
                  Pin("vdd", rail_columns["vdd"], vdd_rail)]
     for x, y in ring_down:
