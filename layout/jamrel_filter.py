@@ -197,7 +197,9 @@ def mos_group(pen, x0, spec, columns):
     # straps and their pins
     right = last
     for key, y in strap_y.items():
-        column_x = columns.take(pen.dx + min(contacts[key])) - pen.dx
+        # output straps take their pin at the end nearest the mixer
+        start = max(contacts[key]) if key[1] in ("outp", "outn") else min(contacts[key])
+        column_x = columns.take(pen.dx + start) - pen.dx
         pen.rect("met1", min(contacts[key] + [column_x]) - 0.16, y - 0.16, max(contacts[key] + [column_x]) + 0.16, y + 0.16)
         for cx in contacts[key]:
             mcon(pen, cx, y)
@@ -322,6 +324,7 @@ class Channel:
             spans[net] = (min(a, low), max(b, high))
         rows = []
         track = {}
+        # a None in bottom_nets leaves its row empty, as a gap beside the net below it
         forced = [(net, row) for row, net in enumerate(bottom_nets) if net in spans]
 
         def place(net, row_index):
@@ -332,8 +335,10 @@ class Channel:
 
         for net, row_index in forced:
             place(net, row_index)
+        while len(rows) < len(bottom_nets):
+            rows.append([])
         rest = sorted((net for net in spans if net not in track and net not in top_nets), key=lambda n: spans[n][0])
-        start = len(forced)
+        start = len(bottom_nets)
         for net in rest:
             low, high = spans[net]
             index = start
@@ -684,7 +689,7 @@ def stage(layout, cell, tile_x):
     reach = {"outp": (width - 5.0, width + 2.0), "outn": (width - 5.0, width + 2.0)}
     spine.route(top_pen, res_pins + mos_pins + switch_pins + caps + rail_pins, through=through,
                 reach={net: (tile_x + a, tile_x + b) for net, (a, b) in reach.items()},
-                bottom_nets=["outp", "vss"], top_nets=["outn"], top_row=SPINE_ROWS - 1)
+                bottom_nets=["outp", None], top_nets=["outn"], top_row=SPINE_ROWS - 1)
     if spine.rows > SPINE_ROWS - 1:
         raise SystemExit(f"spine needs {spine.rows} rows")
     return dict(width=width, spine=spine, trunks=trunks, vss_rail=vss_rail, pd_rail=pd_rail, vdd_rail=vdd_rail,
