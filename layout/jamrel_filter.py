@@ -406,7 +406,7 @@ def bias_bars(name, total, count, first, last, width=0.35, join="met1"):
 RESISTORS = [
     ("res", [bias_bars("bias_p", 360, 8, "gate_p", "gate_bias"),
              bias_bars("bias_n", 360, 8, "gate_n", "gate_bias"),
-             bias_bars("return", 180, 4, "replica_gate", "gate_bias")]),
+             bias_bars("return", 90, 2, "replica_gate", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
     ("res", [(1.41, 20.5, 2, "vss", "vss"),
              (1.41, 20.5, 2, "source_p", "vss", "met2"),
@@ -468,7 +468,7 @@ TRANSISTOR_ROWS = [
      ("mos", dict(PFET, w=0.5, l=0.5, straps=["outp", "vdd", "outn"], islands=[
          fingers(5, "outp", "cmfb", "vdd"),
          fingers(5, "outn", "cmfb", "vdd")]))],
-    [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"), fingers(1, "tail", "pbias", "vdd")])),
+    [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"), fingers(2, "tail", "pbias", "vdd")])),
      ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outn"], islands=[fingers(5, "outn", "pbias", "vdd")] * 3))],
 ]
 
