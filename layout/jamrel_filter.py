@@ -622,11 +622,6 @@ def stage(layout, cell, tile_x):
     cn_y = spine_top - 1.2
     caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", spine_bottom + 0.7, 26.0))
     caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", spine_top - 0.7, 27.0))
-    # The hold capacitor sits under Cp and the load delay capacitor beside the switches.
-    wide = (0.14, 0.14, 0.6, 0.14)
-    hold_y = cp_y - 2.0 - CAP
-    caps.append(cap_with_pin(pen, 1.5, hold_y, CAP, "gate_bias", hold_y + CAP - 0.5, 28.0, wide))
-    caps.append(plate_tie(pen, 1.5 + CAP + 0.35, hold_y + CAP / 2, 29.0, "vss", below))
     rail_columns = {"vss": below.take(tile_x + 29.0), "pd": below.take(tile_x + 29.0), "vdd": above.take(tile_x + 29.0)}
     core_x = 34.0
 
@@ -634,15 +629,25 @@ def stage(layout, cell, tile_x):
     res_right, res_pins, res_depth = place_band(pen.moved(0, spine_bottom - 0.5), core_x, RESISTORS, below)
     mos_right, mos_pins, mos_depth = place_rows(pen.moved(0, spine_top + 0.5, flip=True), core_x, TRANSISTOR_ROWS, above)
     mixer_x = float(int(max(res_right, mos_right)) + 2)
+    through = [("met2", pin.net, pin.x, pin.y, spine_bottom) for pin in res_pins]
+
+    # The hold and load delay capacitors lie over the bias resistors, their vss bottom
+    # plates between the resistors and everything above.
+    wide = (0.14, 0.14, 0.14, 0.6)
+    cap_top = spine_bottom - 2.0
+    for index, net in enumerate(("gate_bias", "load_gate")):
+        x = core_x + 0.5 + index * (CAP + 2.5)
+        mim(pen, x, cap_top - CAP, CAP, CAP, wide)
+        pen.rect("met4", x + CAP / 2 - 0.15, cap_top - 1.0, x + CAP / 2 + 0.15, cap_top)
+        caps.append(pin_at(pen, net, x + CAP / 2, cap_top - 0.5, "met4"))
+        tie_x = below.take(tile_x + x + 2.0) - tile_x
+        via2(pen, tie_x, cap_top + 0.3)
+        caps.append(pin_at(pen, "vss", tie_x, cap_top + 0.3))
+        through.append(("met2", "vss", tile_x + tie_x, cap_top + 0.3, spine_bottom))
 
     # switches and plate clamps above the spine, phases above them
     switch_right, switch_pins, switch_depth = place_band(pen.moved(mixer_x, spine_top + 0.5, flip=True), 0.0,
                                                          [("mos", SWITCHES), ("mos", PLATE_CLAMPS)], above)
-    delay_x, delay_y = mixer_x + switch_right + 3.0, spine_top + 1.5
-    mim(pen, delay_x, delay_y, CAP, CAP, wide)
-    pen.rect("met4", delay_x - 1.65, delay_y + 0.35, delay_x + 1.0, delay_y + 0.65)
-    caps.append(pin_at(pen, "load_gate", delay_x - 1.5, delay_y + 0.5, "met4"))
-    caps.append(plate_tie(pen, delay_x + CAP + 0.35, delay_y + 1.0, delay_x + CAP + 1.0, "vss", above))
     gate_pins = [pin for pin in switch_pins if pin.net.startswith("ph")]
     switch_pins = [pin for pin in switch_pins if not pin.net.startswith("ph")]
     gate_y = gate_pins[0].y
@@ -659,22 +664,29 @@ def stage(layout, cell, tile_x):
         via3(top_pen, trunks[k][0], y, 0.34)
     phase_top = phase_y[3] + 0.5
 
-    # path capacitor array under the mixer channel
+    # The path capacitor array lies over the other resistors, under the mixer channel, moved
+    # right until its met2 pins miss the resistor pins.
     mixer_bottom = spine_bottom - 0.6 - (1.0 + TRACK_PITCH * (MIXER_ROWS - 1))
-    array_pen = pen.moved(mixer_x, mixer_bottom - 41.9)
+    probe = Pen(layout, layout.create_cell("probe"))
+    offsets = [pin.x for pin in path_array(probe)[0] if pin.layer == "met2"]
+    layout.delete_cell(probe.cell.cell_index())
+    array_x = core_x + 1.0 + 2 * (CAP + 2.5)
+    while any(any(abs(tile_x + array_x + offset - used) < 0.6 for used in below.used) for offset in offsets):
+        array_x += 1.0
+    array_pen = pen.moved(array_x, mixer_bottom - 41.9)
     array_pins, ring_down, _ = path_array(array_pen)
     plate_pins = [pin for pin in switch_pins if pin.net.startswith("plate")]
     switch_pins = [pin for pin in switch_pins if not pin.net.startswith("plate")]
     mixer = Channel(mixer_bottom)
-    mixer.route(top_pen, plate_pins + array_pins)
+    mixer.route(top_pen, plate_pins + array_pins, through=through)
     if mixer.rows > MIXER_ROWS:
         raise SystemExit(f"mixer channel needs {mixer.rows} rows")
     through = [("met2", pin.net, pin.x, mixer_bottom, pin.y) for pin in plate_pins]
 
     # rails
-    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, hold_y) - 2.0
+    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, cp_y) - 2.0
     vss_rail, pd_rail = bottom, bottom - 1.5
-    vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top, delay_y + CAP + 0.2) + 1.0
+    vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top) + 1.0
     rail_pins = [Pin("vss", rail_columns["vss"], vss_rail), Pin("pd", rail_columns["pd"], pd_rail),
                  Pin("vdd", rail_columns["vdd"], vdd_rail)]
     for x, y in ring_down:
@@ -684,7 +696,7 @@ def stage(layout, cell, tile_x):
         if pin.net != "vdd":
             via2(top_pen, pin.x, pin.y)
 
-    width = float(int(mixer_x + ARRAY_WIDTH + 2.0) // 2 * 2)
+    width = float(int(max(mixer_x + switch_right, array_x + ARRAY_WIDTH) + 2.0) // 2 * 2)
     spine = Channel(spine_bottom)
     reach = {"outp": (width - 5.0, width + 2.0), "outn": (width - 5.0, width + 2.0)}
     spine.route(top_pen, res_pins + mos_pins + switch_pins + caps + rail_pins, through=through,
