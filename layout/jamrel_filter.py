@@ -91,7 +91,15 @@ class Columns:
     def __init__(self, parity):
         self.parity, self.used = parity, set()
 
-    def take(self, x):
+    def take(self, x, low=None, high=None):
+        """The free column nearest x inside low..high if there is one, else right of x."""
+        if low is not None:
+            inside = [c for c in (column(low, self.parity) + GRID * k for k in range(int((high - low) / GRID) + 1))
+                      if round(c, 3) <= high and round(c, 3) not in self.used]
+            if inside:
+                found = round(min(inside, key=lambda c: (abs(c - x), c)), 3)
+                self.used.add(found)
+                return found
         found = column(x, self.parity)
         while found in self.used:
             found = round(found + GRID, 3)
@@ -199,7 +207,7 @@ def mos_group(pen, x0, spec, columns):
     for key, y in strap_y.items():
         # output straps take their pin at the end nearest the mixer
         start = max(contacts[key]) if key[1] in ("outp", "outn") else min(contacts[key])
-        column_x = columns.take(pen.dx + start) - pen.dx
+        column_x = columns.take(pen.dx + start, pen.dx + min(contacts[key]), pen.dx + max(contacts[key])) - pen.dx
         pen.rect("met1", min(contacts[key] + [column_x]) - 0.16, y - 0.16, max(contacts[key] + [column_x]) + 0.16, y + 0.16)
         for cx in contacts[key]:
             mcon(pen, cx, y)
@@ -255,10 +263,12 @@ def res_group(pen, x0, chains, columns):
             a, b = chain_bars[k][0], chain_bars[k + 1][0]
             if k % 2 == 0:
                 y = -(2 * HEAD + length) + 1.15
-                if join_layer == "met2":
-                    via1(pen, a, y)
-                    via1(pen, b, y)
-                    pen.rect("met2", a - 0.14, y - 0.16, b + 0.14, y + 0.16)
+                if join_layer == "below":
+                    # the join passes under the bars between, clear of their bottom pads
+                    low = y - 1.75
+                    pen.rect("met1", a - 0.115, low - 0.16, a + 0.115, y)
+                    pen.rect("met1", b - 0.115, low - 0.16, b + 0.115, y)
+                    pen.rect("met1", a - 0.115, low - 0.16, b + 0.115, low + 0.16)
                 else:
                     pen.rect("met1", a - 0.115, y - 0.16, b + 0.115, y + 0.16)
             else:
@@ -409,7 +419,7 @@ RESISTORS = [
              bias_bars("return", 90, 2, "replica_gate", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
     ("res", [(1.41, 20.5, 2, "vss", "vss"),
-             (1.41, 20.5, 2, "source_p", "vss", "met2"),
+             (1.41, 20.5, 2, "source_p", "vss", "below"),
              (1.41, 20.5, 2, "source_n", "vss"),
              (1.41, 20.5, 2, "vss", "vss")]),
     ("res", [bias_bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
@@ -462,14 +472,14 @@ TRANSISTOR_ROWS = [
      ("mos", dict(PFET, w=0.5, l=0.5, islands=[
          fingers(2, "error_sense", "error_sense", "vdd"),
          fingers(2, "cmfb", "cmfb", "vdd")])),
-     # servo pair in a well of its own, tied to its tail
-     ("mos", dict(PFET, tap="tail", lvt=True, w=2, l=2, islands=[(["sense", "vcm"], ["mirror", "tail", "gate_bias"])])),
      ("mos", dict(PFET, w=0.5, l=4, straps=["outp", "vdd"], islands=[fingers(5, "outp", "pbias", "vdd")] * 3)),
      ("mos", dict(PFET, w=0.5, l=0.5, straps=["outp", "vdd", "outn"], islands=[
          fingers(5, "outp", "cmfb", "vdd"),
          fingers(5, "outn", "cmfb", "vdd")]))],
     [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"), fingers(2, "tail", "pbias", "vdd")])),
-     ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outn"], islands=[fingers(5, "outn", "pbias", "vdd")] * 3))],
+     ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outn"], islands=[fingers(5, "outn", "pbias", "vdd")] * 3)),
+     # servo pair in a well of its own, tied to its tail
+     ("mos", dict(PFET, tap="tail", lvt=True, w=2, l=2, islands=[(["sense", "vcm"], ["mirror", "tail", "gate_bias"])]))],
 ]
 
 # Mixer order 0p 1p 2p 3p 0n 1n 2n 3n at a 2 um pitch: each phase line taps the middle
@@ -622,6 +632,10 @@ def stage(layout, cell, tile_x):
     cn_y = spine_top - 1.2
     caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", spine_bottom + 0.7, 26.0))
     caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", spine_top - 0.7, 27.0))
+    # hold capacitor under Cp
+    hold_y = cp_y - 2.0 - CAP
+    caps.append(cap_with_pin(pen, 1.5, hold_y, CAP, "gate_bias", hold_y + CAP - 0.5, 28.0, (0.14, 0.14, 0.6, 0.14)))
+    caps.append(plate_tie(pen, 1.5 + CAP + 0.35, hold_y + CAP / 2, 29.0, "vss", below))
     rail_columns = {"vss": below.take(tile_x + 29.0), "pd": below.take(tile_x + 29.0), "vdd": above.take(tile_x + 29.0)}
     core_x = 34.0
 
@@ -631,13 +645,12 @@ def stage(layout, cell, tile_x):
     mixer_x = float(int(max(res_right, mos_right)) + 2)
     through = [("met2", pin.net, pin.x, pin.y, spine_bottom) for pin in res_pins]
 
-    # The hold and load delay capacitors lie over the bias resistors, their vss bottom
-    # plates between the resistors and everything above.
-    wide = (0.14, 0.14, 0.14, 0.6)
+    # The load delay capacitor lies over the bias resistors, its vss bottom plate between
+    # them and everything above.
     cap_top = spine_bottom - 2.0
-    for index, net in enumerate(("gate_bias", "load_gate")):
+    for index, net in enumerate(("load_gate",)):
         x = core_x + 0.5 + index * (CAP + 2.5)
-        mim(pen, x, cap_top - CAP, CAP, CAP, wide)
+        mim(pen, x, cap_top - CAP, CAP, CAP, (0.14, 0.14, 0.14, 0.6))
         pen.rect("met4", x + CAP / 2 - 0.15, cap_top - 1.0, x + CAP / 2 + 0.15, cap_top)
         caps.append(pin_at(pen, net, x + CAP / 2, cap_top - 0.5, "met4"))
         tie_x = below.take(tile_x + x + 2.0) - tile_x
@@ -664,15 +677,10 @@ def stage(layout, cell, tile_x):
         via3(top_pen, trunks[k][0], y, 0.34)
     phase_top = phase_y[3] + 0.5
 
-    # The path capacitor array lies over the other resistors, under the mixer channel, moved
-    # right until its met2 pins miss the resistor pins.
-    mixer_bottom = spine_bottom - 0.6 - (1.0 + TRACK_PITCH * (MIXER_ROWS - 1))
-    probe = Pen(layout, layout.create_cell("probe"))
-    offsets = [pin.x for pin in path_array(probe)[0] if pin.layer == "met2"]
-    layout.delete_cell(probe.cell.cell_index())
-    array_x = core_x + 1.0 + 2 * (CAP + 2.5)
-    while any(any(abs(tile_x + array_x + offset - used) < 0.6 for used in below.used) for offset in offsets):
-        array_x += 1.0
+    # The path capacitor array lies over the other resistors, under the mixer channel, whose
+    # tracks stay below the resistor pins so that their drops never meet.
+    mixer_bottom = spine_bottom - 2.2 - (1.0 + TRACK_PITCH * (MIXER_ROWS - 1))
+    array_x = float(int(core_x + CAP + 3.5))
     array_pen = pen.moved(array_x, mixer_bottom - 41.9)
     array_pins, ring_down, _ = path_array(array_pen)
     plate_pins = [pin for pin in switch_pins if pin.net.startswith("plate")]
@@ -684,7 +692,7 @@ def stage(layout, cell, tile_x):
     through = [("met2", pin.net, pin.x, mixer_bottom, pin.y) for pin in plate_pins]
 
     # rails
-    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, cp_y) - 2.0
+    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, hold_y) - 2.0
     vss_rail, pd_rail = bottom, bottom - 1.5
     vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top) + 1.0
     rail_pins = [Pin("vss", rail_columns["vss"], vss_rail), Pin("pd", rail_columns["pd"], pd_rail),
