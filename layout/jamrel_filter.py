@@ -320,8 +320,8 @@ class Channel:
     """One met3 track per net, packed by the left-edge rule, with met2 drops from each pin.
     Pins on met4 drop on met4 and land with a via3."""
 
-    def __init__(self, y0, order=()):
-        self.y0, self.order = y0, list(order)
+    def __init__(self, y0):
+        self.y0 = y0
 
     def route(self, pen, pins, through=(), reach=None, bottom_nets=(), top_nets=(), top_row=None):
         reach = reach or {}
@@ -357,7 +357,6 @@ class Channel:
             place(net, index)
         self.rows = len(rows)
         self.x = spans
-        self.lonely = [net for net in spans if sum(pin.net == net for pin in pins) < 2]
         for net in top_nets:
             if net in spans:
                 place(net, top_row if top_row is not None else len(rows))
@@ -400,37 +399,39 @@ PFET = {"kind": "p", "tap": "vdd"}
 
 def input_pair():
     """Ten fingers a side in the order A BB AA BB AA BB AA BB AA BB A, which puts both
-    centroids on the middle finger pair, with a shorted dummy at each end."""
+    centroids on the middle finger pair, with a shorted dummy at each end. The two inner
+    taps sit at mirror positions so that they keep the row symmetric."""
     dummy = (["vss"], ["vss", "vss"])
     side_a = lambda count: fingers(count, "drain_p", "gate_p", "source_p")
     side_b = lambda count: fingers(count, "drain_n", "gate_n", "source_n")
-    order = [side_a(1)] + [side_b(2), side_a(2)] * 4 + [side_b(2), side_a(1)]
-    return dict(NFET, lvt=True, w=0.6, l=0.35, islands=[dummy] + order + [dummy], gap=0.45)
+    order = [dummy, side_a(1), side_b(2), side_a(2), "tap", side_b(2), side_a(2), side_b(2), side_a(2), side_b(2),
+             "tap", side_a(2), side_b(2), side_a(1), dummy]
+    return dict(NFET, lvt=True, w=0.6, l=0.35, islands=order, gap=0.45)
 
 
-def bias_bars(name, total, count, first, last, width=0.35, join="met1"):
+def bars(name, total, count, first, last, width=0.35, join="met1"):
     return (width, total, count, first, last, join)
 
 
 # Poly resistors hang below the spine.
 RESISTORS = [
-    ("res", [bias_bars("bias_p", 360, 8, "gate_p", "gate_bias"),
-             bias_bars("bias_n", 360, 8, "gate_n", "gate_bias"),
-             bias_bars("return", 90, 2, "replica_gate", "gate_bias")]),
+    ("res", [bars("bias_p", 360, 8, "gate_p", "gate_bias"),
+             bars("bias_n", 360, 8, "gate_n", "gate_bias"),
+             bars("return", 90, 2, "replica_gate", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
     ("res", [(1.41, 20.5, 2, "vss", "vss"),
              (1.41, 20.5, 2, "source_p", "vss", "below"),
              (1.41, 20.5, 2, "source_n", "vss"),
              (1.41, 20.5, 2, "vss", "vss")]),
-    ("res", [bias_bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
-             bias_bars("load_delay", 270, 6, "replica_gate", "load_gate"),
-             bias_bars("tail_sense_res", 49.2, 2, "tail_sense_source", "vss"),
-             bias_bars("tail_ref_res", 49.2, 2, "tail_ref_source", "vss"),
-             bias_bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
+    ("res", [bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
+             bars("load_delay", 270, 6, "replica_gate", "load_gate"),
+             bars("tail_sense_res", 49.2, 2, "tail_sense_source", "vss"),
+             bars("tail_ref_res", 49.2, 2, "tail_ref_source", "vss"),
+             bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
     ("res", [(0.69, 52, 2, "replica_source", "vss"),
              (0.69, 52, 2, "load_sink_source", "vss")]),
-    ("res", [bias_bars("sense_p", 360, 8, "outp", "sense"),
-             bias_bars("sense_n", 360, 8, "outn", "sense")]),
+    ("res", [bars("sense_p", 360, 8, "outp", "sense"),
+             bars("sense_n", 360, 8, "outn", "sense")]),
 ]
 
 # Transistors sit above the spine in three rows, the first nearest to it. Output straps
