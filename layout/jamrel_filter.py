@@ -598,6 +598,7 @@ def path_array(pen):
 # One stage
 
 CAP = 22.2
+DELAY_CAP = 31.4
 SPINE_ROWS = 29
 MIXER_ROWS = 14
 ARRAY_WIDTH = 76.0
@@ -649,15 +650,14 @@ def stage(layout, cell, tile_x):
     # The load delay capacitor lies over the bias resistors, its vss bottom plate between
     # them and everything above.
     cap_top = spine_bottom - 2.0
-    for index, net in enumerate(("load_gate",)):
-        x = core_x + 0.5 + index * (CAP + 2.5)
-        mim(pen, x, cap_top - CAP, CAP, CAP, (0.14, 0.14, 0.14, 0.6))
-        pen.rect("met4", x + CAP / 2 - 0.15, cap_top - 1.0, x + CAP / 2 + 0.15, cap_top)
-        caps.append(pin_at(pen, net, x + CAP / 2, cap_top - 0.5, "met4"))
-        tie_x = below.take(tile_x + x + 2.0) - tile_x
-        via2(pen, tie_x, cap_top + 0.3)
-        caps.append(pin_at(pen, "vss", tie_x, cap_top + 0.3))
-        through.append(("met2", "vss", tile_x + tie_x, cap_top + 0.3, spine_bottom))
+    x = core_x + 0.5
+    mim(pen, x, cap_top - DELAY_CAP, DELAY_CAP, DELAY_CAP, (0.14, 0.14, 0.14, 0.6))
+    pen.rect("met4", x + DELAY_CAP / 2 - 0.15, cap_top - 1.0, x + DELAY_CAP / 2 + 0.15, cap_top)
+    caps.append(pin_at(pen, "load_gate", x + DELAY_CAP / 2, cap_top - 0.5, "met4"))
+    tie_x = below.take(tile_x + x + 2.0) - tile_x
+    via2(pen, tie_x, cap_top + 0.3)
+    caps.append(pin_at(pen, "vss", tie_x, cap_top + 0.3))
+    through.append(("met2", "vss", tile_x + tie_x, cap_top + 0.3, spine_bottom))
 
     # switches and plate clamps above the spine, phases above them
     switch_right, switch_pins, switch_depth = place_band(pen.moved(mixer_x, spine_top + 0.5, flip=True), 0.0,
@@ -681,7 +681,7 @@ def stage(layout, cell, tile_x):
     # The path capacitor array lies over the other resistors, under the mixer channel, whose
     # tracks stay below the resistor pins so that their drops never meet.
     mixer_bottom = spine_bottom - 2.2 - (1.0 + TRACK_PITCH * (MIXER_ROWS - 1))
-    array_x = float(int(core_x + CAP + 3.5))
+    array_x = float(int(core_x + DELAY_CAP + 3.5))
     array_pen = pen.moved(array_x, mixer_bottom - 41.9)
     array_pins, ring_down, _ = path_array(array_pen)
     plate_pins = [pin for pin in switch_pins if pin.net.startswith("plate")]
