@@ -238,9 +238,7 @@ def res_group(pen, x0, chains, columns):
     pins, x, lowest = [], x0, 0.0
     pitch_of = {0.35: 1.0, 0.69: 2.0, 1.41: 2.0}
     bars = []
-    for chain in chains:
-        width, total, count, first, last = chain[:5]
-        join_layer = chain[5] if len(chain) > 5 else "met1"
+    for name, width, total, count, first, last, join_layer in chains:
         length = nm(total / count) / 1000
         pitch = pitch_of[width]
         own = []
@@ -254,7 +252,7 @@ def res_group(pen, x0, chains, columns):
         for k, (cx, _) in enumerate(chain_bars):
             if k in chain_pins:
                 if round(pen.dx + cx, 3) in columns.used:
-                    raise SystemExit(f"resistor pin column {pen.dx + cx} is taken")
+                    raise SystemExit(f"the pin of {name} lands on the taken column {pen.dx + cx}")
                 columns.used.add(round(pen.dx + cx, 3))
                 pins.append(pin_at(pen, chain_pins[k], cx, -0.6))
                 via1(pen, cx, -0.6)
@@ -410,7 +408,8 @@ def input_pair():
 
 
 def bars(name, total, count, first, last, width=0.35, join="met1"):
-    return (width, total, count, first, last, join)
+    """A resistor drawn as count straight bars in series, from first to last."""
+    return (name, width, total, count, first, last, join)
 
 
 # Poly resistors hang below the spine.
@@ -419,17 +418,17 @@ RESISTORS = [
              bars("bias_n", 360, 8, "gate_n", "gate_bias"),
              bars("return", 90, 2, "replica_gate", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
-    ("res", [(1.41, 20.5, 2, "vss", "vss"),
-             (1.41, 20.5, 2, "source_p", "vss", "below"),
-             (1.41, 20.5, 2, "source_n", "vss"),
-             (1.41, 20.5, 2, "vss", "vss")]),
+    ("res", [bars("dummy", 20.5, 2, "vss", "vss", 1.41),
+             bars("degen_p", 20.5, 2, "source_p", "vss", 1.41, "below"),
+             bars("degen_n", 20.5, 2, "source_n", "vss", 1.41),
+             bars("dummy", 20.5, 2, "vss", "vss", 1.41)]),
     ("res", [bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
              bars("load_delay", 270, 6, "replica_gate", "load_gate"),
              bars("tail_sense_res", 49.2, 2, "tail_sense_source", "vss"),
              bars("tail_ref_res", 49.2, 2, "tail_ref_source", "vss"),
              bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
-    ("res", [(0.69, 52, 2, "replica_source", "vss"),
-             (0.69, 52, 2, "load_sink_source", "vss")]),
+    ("res", [bars("replica_res", 52, 2, "replica_source", "vss", 0.69),
+             bars("load_sink_res", 52, 2, "load_sink_source", "vss", 0.69)]),
     ("res", [bars("sense_p", 360, 8, "outp", "sense"),
              bars("sense_n", 360, 8, "outn", "sense")]),
 ]
