@@ -34,7 +34,7 @@ build/layout/jamrel_filter.gds: layout/jamrel_filter.py
 plot-layout: doc/jamrel_filter_layout.png
 
 doc/jamrel_filter_layout.png: build/layout/jamrel_filter.gds layout/plot.py
-	klayout -zz -rd gds=$< -rd png=$@ -rd width=1600 -rd height=300 -r layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1400 -rd height=430 -r layout/plot.py
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
