@@ -130,7 +130,14 @@ def mos_group(pen, x0, spec, columns):
     region_nets = spec.get("straps") or [tap_net] + [net for gates, regions in devices for net in regions]
     region_nets = list(dict.fromkeys(region_nets))
     gate_nets = [] if each_gate else list(dict.fromkeys(net for gates, regions in devices for net in gates))
-    strap_y = {("region", net): w + 0.45 + 0.62 * index for index, net in enumerate(region_nets)}
+    # Output straps keep an extra 0.6 um from their neighbours, which takes a few fF off
+    # each output node.
+    strap_y, y = {}, w + 0.45
+    for index, net in enumerate(region_nets):
+        apart = net in ("outp", "outn")
+        y += 0.6 * (apart and index > 0)
+        strap_y["region", net] = y
+        y += 0.62 + 0.6 * apart
     strap_y.update({("gate", net): -1.32 - 0.62 * index for index, net in enumerate(gate_nets)})
     contacts = {net: [] for net in strap_y}
     pins = []
