@@ -1,17 +1,19 @@
 # jamrel build, benches and sign-off
 
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl test main chain rejection sim signoff decode-mismatch crossed clean
+.PHONY: all build ctrl layout plot-layout test main chain rejection sim signoff decode-mismatch crossed clean
 
 all: build
 
 # everything that the sign-off runs read
-build: ctrl
+build: ctrl layout
 
 # control logic: Yosys into sky130_fd_sc_hd, then SPICE on the kit's cell netlists, and the
 # gate netlist compiled for Icarus, which the chain bench runs through d_cosim
@@ -30,6 +32,17 @@ build/ctrl/jamrel_ctrl.spice: build/ctrl/jamrel_ctrl.json rtl/ctrl_spice.py
 build/ctrl/jamrel_ctrl.vvp: benches/chain_ctrl.v build/ctrl/jamrel_ctrl.json
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s jamrel_ctrl_cosim -o $@ \
 		benches/chain_ctrl.v build/ctrl/jamrel_ctrl.v $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+
+# drawn filter: both stages, built by klayout.db
+layout: build/layout/jamrel_filter.gds
+
+build/layout/jamrel_filter.gds: layout/jamrel_filter.py
+	$(LAYOUT_PYTHON) layout/jamrel_filter.py $@
+
+plot-layout: doc/jamrel_filter_layout.png
+
+doc/jamrel_filter_layout.png: build/layout/jamrel_filter.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1400 -rd height=430 -r layout/plot.py
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
