@@ -423,7 +423,7 @@ def bars(name, total, count, first, last, width=0.35, join="met1"):
 RESISTORS = [
     ("res", [bars("bias_p", 360, 8, "gate_p", "gate_bias"),
              bars("bias_n", 360, 8, "gate_n", "gate_bias"),
-             bars("return", 90, 2, "replica_gate", "gate_bias")]),
+             bars("return", 60, 2, "replica_gate", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
     ("res", [bars("dummy", 20.5, 2, "vss", "vss", 1.41),
              bars("degen_p", 20.5, 2, "source_p", "vss", 1.41, "below"),

@@ -2,10 +2,10 @@
 
 .subckt jamrel_servo vdd vss pd sense vcm pbias replica_gate gate_bias
 
-* The output current returns to replica_gate through 90 kOhm, so gate_bias sits at most
-* 45 mV either side of the replica. That covers the replica, sink and load mismatch at
-* 3 sigma and keeps the recovery after an enable edge short. The servo's own loop gain is
-* 3 to 6 at DC, Gm times the return times the stage's common-mode gain near 19.
+* The output current returns to replica_gate through 60 kOhm, so gate_bias sits at most
+* 30 mV either side of the replica. That covers the replica, sink and load mismatch at
+* 3 sigma. The servo's own loop gain is 2 to 4 at DC, Gm times the return times the
+* stage's common-mode gain near 19.
 
 * Tail
 * two fixed-load fingers on pbias: 0.5 uA, on only while the loads are
@@ -26,8 +26,8 @@ xmirror_out gate_bias mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 
 xhold gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Return to the replica
-* 90 kOhm: 45 mV at the full tail current
-xreturn replica_gate gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=90
+* 60 kOhm: on the extracted filter 90 kOhm left 27 degrees of servo margin at ff_hot
+xreturn replica_gate gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * Power-down clamps
 * The tail node goes to vss, not vdd, so the pair stays off while sense and vcm are low.
