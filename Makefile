@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl layout plot-layout test main chain rejection sim signoff decode-mismatch crossed clean
+.PHONY: all build ctrl layout plot-layout test main chain filter sim signoff decode-mismatch crossed clean
 
 all: build
 
@@ -48,14 +48,19 @@ test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the chain and the rejection at the typical corner
-main: chain rejection
+# the main job: the chain and the drawn filter at the typical corner, side by side
+main:
+	$(MAKE) build
+	$(MAKE) -j 2 chain filter
 
-chain rejection: ctrl
-	signoff sim signoff/jamrel.toml $@ --corner $(CORNER)
+chain: build
+	signoff sim signoff/jamrel.toml chain --corner $(CORNER) --samples 0 -j 2 --out build/main/chain
+
+filter: build
+	signoff sim signoff/jamrel_filter.toml filter --corner $(CORNER) --out build/main/filter
 
 # one bench at one corner: make sim BENCH=noise CORNER=ss_cold
-sim: ctrl
+sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 CONFIG ?= signoff/jamrel.toml
 
@@ -77,7 +82,7 @@ crossed: build
 			--corner $$corner --samples 0 -j 4 --out build/crossed/$$corner | tee build/crossed/$$corner.txt; \
 	done
 
-signoff: ctrl
+signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

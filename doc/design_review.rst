@@ -135,3 +135,72 @@ Second review
      - A power-on reset in the clock generator, ORed with pd for every flop and latch, that
        draws no current once charged.
      - clkgen bench (power_on_reset_held, power_on_phase_order).
+
+Review of the first change
+--------------------------
+
+The first change runs the logic in co-simulation in the chain, adds a power bench with the
+logic in transistors, draws both filter stages as one block (jamrel_filter), and adds rules for
+the output common mode and the detector under mismatch. Its review found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The output common mode strays up to 600 mV at 3 sigma at ss_cold, and the fast loop
+       cannot take out 150 mV with 45 degrees of margin, because its only load is the small
+       output node.
+     - serious
+     - A slow servo (jamrel_servo) compares each stage's sense node with vcm and moves the
+       node that Rb returns to, at most 30 mV either side of the replica through a 60 kOhm
+       return. The fast loop keeps its share.
+     - cmfb bench over 30 seeds at every corner (common_mode_mismatch); servo bench
+       (servo_phase_margin, servo_settling_stage1, servo_settling_stage2); cmfb bench
+       (cmfb_phase_margin).
+   * - C2
+     - With one vcm pin on the drawn filter, the cmfb bench would drive both stages' loops
+       and its phase margin would mean nothing.
+     - serious
+     - jamrel_filter has vcm1 and vcm2, tied in the top netlist, and both sense nets are
+       labelled in its top cell.
+     - cmfb bench on the extracted filter, which drives vcm2 alone.
+   * - C3
+     - A two-cycle dump leaves the filters' tail in the next bit, and the squarer's offset
+       eats what margin is left.
+     - serious
+     - dump stays high for 10 cycles (2 us) after each bit edge, and margin comes from the
+       integrator's swing (2.9 pF in place of 5 pF) rather than from quad area.
+     - detector_margin bench over 30 seeds at every corner (one_after_zero_low_gain,
+       zero_after_one_high_gain); chain bench margins.
+   * - C4
+     - The plan's runs add up to about 390 CPU minutes, more than CI can carry in 45 minutes
+       on 8 cores.
+     - minor
+     - The chain runs ctrl in Icarus, CI keeps what the specification's check needs and a
+       few seeds, and longer sweeps are make targets with recorded results.
+     - CI's own time and each bench's CPU time, in the README.
+   * - C5
+     - A bridge with a band between its two thresholds reports an unknown on every edge,
+       which Icarus counts as an edge, so the hold would end early.
+     - minor
+     - Each bridge has one threshold at half the supply.
+     - chain bench (dump_release, the time from the enable edge to the first fall of dump).
+   * - C6
+     - The rejection figure cannot see a tone at exactly 5.000 MHz from clock feedthrough,
+       which beats with the carrier.
+     - minor
+     - The filter bench also prints the 5.000 MHz output with no input, referred to the
+       input.
+     - filter bench on the extracted filter (clock_tone).
+   * - C7
+     - The noise budget's terms add to 29.9 nV/rtHz, not 27, and the first cut measured 36.
+     - minor
+     - None in this change. The stretch row needs more input gm than the power budget
+       leaves.
+     - noise bench (input_noise, a stretch row).

@@ -414,3 +414,130 @@ Run
    ``signoff sim signoff/jamrel_review.toml detector_margin --corner tt --samples 0``
    (481 mV before, 97.30 mV after, against 97.38 mV from the detector bench on the same
    netlist).
+
+Servo: the fast loop lost its margin
+------------------------------------
+Symptom
+   The first servo (360 kOhm return, nothing on its output) cut the fast loop's margin from
+   110 to 49 degrees at tt, and to 37.3 to 58.6 degrees over 30 seeds.
+Cause
+   The servo stayed near unity gain up to the fast loop's crossover at 4 to 7 MHz.
+Fix
+   1 pF on the servo's output. With it the fast loop kept 63.6 to 89.2 degrees over the same
+   seeds on the schematic.
+Run
+   ``signoff sim signoff/jamrel_review.toml cmfb --corner tt --samples 30``.
+
+Servo: slow recovery after the enable edge
+------------------------------------------
+Symptom
+   With a 180 kOhm return, a 0.25 uA tail and 1 pF, stage 2 settled 12.5 us after the enable
+   edge at ss_cold, past the 9 us hold.
+Cause
+   The replica's 1 uA had to charge the new capacitor, and the return lagged, so stage 1 swung
+   to a rail and kicked stage 2's gates through the coupling capacitors.
+Fix
+   A 90 kOhm return and a 0.5 uA tail (9.78 us), then 2 pF in the loads' delay so that the
+   loads come up with the input devices (8.22 us). An RC filter on the servo's sense input,
+   a capacitor to replica_gate and an RC-delayed tail were each tried and dropped.
+Run
+   ``signoff sim signoff/jamrel_review.toml servo --corner ss_cold`` (schematic).
+
+Servo: 27 degrees of margin on the extracted filter at ff_hot
+--------------------------------------------------------------
+Symptom
+   With the 90 kOhm return, the servo kept 68.3, 66.7 and 66.4 degrees on the schematic, and
+   44.6, 63.3 and 27.5 degrees on the extracted filter at tt, ss_cold and ff_hot.
+Cause
+   The servo crosses unity near 0.5 MHz, above the Rb Cc pole at 0.44 MHz, and the extracted
+   parasitics added about 24 degrees of lag at the crossing at tt. The node that adds it
+   was not found.
+Fix
+   A 60 kOhm return: 62.8, 75.4 and 46.1 degrees extracted. It costs settling time at
+   ss_cold, 9.62 us for stage 2 against 9 us (8.65 us with 90 kOhm). A 75 kOhm return gave
+   35.0 degrees at ff_hot and 9.16 us. The settling row stays open.
+Run
+   ``signoff sim signoff/jamrel_review.toml servo --corner tt,ss_cold,ff_hot`` on the
+   extracted filter with each return.
+
+Chain: 38 minutes with ctrl in co-simulation
+--------------------------------------------
+Symptom
+   With ctrl in Icarus and the default charge tolerance, the chain at tt still took 37 CPU
+   minutes (Gear, reltol 1e-3), against a target of 25.
+Cause
+   The step was held by the clocks' edges, about 1,760 time points a microsecond, and by the
+   10 ns default largest step. A larger trtol changed nothing.
+Fix
+   Trapezoidal integration with steps of up to 50 ns: 32% less CPU over the first 14 us with
+   the integrator within 0.1 mV of Gear's, and 24 CPU minutes for the whole run.
+Run
+   The chain deck cut to 14 us, run by hand with ngspice (scratch decks, not kept): 7.2 CPU
+   minutes with Gear, 5.5 trapezoidal, 4.9 trapezoidal with 50 ns steps; then
+   ``signoff sim signoff/jamrel.toml chain --corner tt`` (37.0 and 24.3 CPU minutes).
+
+Layout: pfets without an n-well, and merged straps
+--------------------------------------------------
+Symptom
+   The first extraction shorted vdd, outp and outn to the substrate. Once that was mended,
+   LVS counted 36 lvt nfets against 32 and 24 pfets against 22.
+Cause
+   The pfet groups had no n-well. Where a net was both a gate and a source or drain (the
+   dummies and the diode loads) the script merged its straps.
+Fix
+   An n-well for each pfet group, and separate gate and source-drain straps.
+Run
+   ``signoff extract signoff/jamrel_filter.toml``.
+
+Layout: first DRC run
+---------------------
+Symptom
+   418 met3 spacing errors in KLayout's deck, two n-well tap errors and 92 latch-up tap
+   distance errors in Magic, then two met3 minimum-area errors.
+Cause
+   Via pads on a 0.7 um track pitch, taps too far apart, and a one-pin vcm track too short.
+Fix
+   Pads as wide as the track, a tap at most every 14 um, and a least track length.
+Run
+   ``signoff run signoff/jamrel_filter.toml --only drc``.
+
+Layout: degeneration resistor read at half its length
+-----------------------------------------------------
+Symptom
+   After the path array moved over the resistors, LVS read xdegen_p as 10.25 um long
+   instead of 20.5.
+Cause
+   The array's met2 crossed the met2 that joined the resistor's bars, and shorted them.
+Fix
+   The join runs on met1 under the bars.
+Run
+   ``signoff run signoff/jamrel_filter.toml --only lvs``.
+
+Layout: a planted phase swap that LVS cannot see
+------------------------------------------------
+Symptom
+   A planted fault that crossed stage 2's ph1 and ph3 lines passed LVS.
+Cause
+   Swapping two whole paths only renames them, so the circuit is the same and no fault.
+Fix
+   The planted layout fault draws the lower row of capacitor halves in the same orientation
+   as the upper row, which LVS catches.
+Run
+   ``signoff run signoff/jamrel_filter.toml --only faults``.
+
+Extracted filter: output node and clock tone over their limits
+----------------------------------------------------------------
+Symptom
+   The extracted filter puts 118.5 fF on a stage-1 output besides the mixer (63.2 fF on the
+   schematic with its estimated wire loads), against 50 fF, and gives 0.159 mV at exactly
+   5.000 MHz referred to the input, against 0.1 mV.
+Cause
+   The output straps run the length of the l = 4 um load rows and across the mixer, about
+   three times the schematic's estimate. The clock tone was not traced; the outputs' wiring
+   is unequal (s1p 92.7 fF and s1n 85.8 fF of extracted capacitance), which turns the
+   switches' charge injection into a differential tone.
+Fix
+   None yet. Both rows stay open.
+Run
+   ``signoff sim signoff/jamrel_filter.toml filter nodecap --corner tt`` (with the 90 kOhm
+   servo return).

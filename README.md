@@ -25,71 +25,71 @@ by a header, and its outputs are clamped low while its reset is asserted.
 
 ## Results
 
-All figures below are from the transistor schematics (no layout is drawn yet) under the
-kit's corner models, each from one `signoff sim` run of the bench named, one thread a run, fixed
-seed 1. None comes from extracted layout or from the model, which are not built yet. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
-(1.98 V, 85 C, low).
+Both filter stages are drawn (layout/jamrel_filter.py) and pass DRC in KLayout's deck and in
+Magic and LVS in netgen. Every figure below that involves the filter comes from its extracted
+netlist (capacitance only); the other blocks are transistor schematics with estimated wire
+loads. In the chain bench the logic (jamrel_ctrl) runs as its synthesised gate netlist in
+Icarus through ngspice's d_cosim, and its outputs reach the analog side through kit buffers;
+the power and powerdown benches simulate its cells' transistors. Nothing comes from the
+real-number model, which is not built yet. Each figure is from one `signoff sim` run of the
+bench named at each corner, one thread a run, fixed seed 1. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| decode: wrong bits of 1011 at 2 mV peak (0) | 0 | 0 | 0 | `signoff sim signoff/jamrel.toml chain --corner C` |
-| integrator margin, worst of the four decisions | 73.9 mV (a 0 after a 1) | 70.8 mV | 66.3 mV | same runs |
-| active power, uW (at most 80, tt) | 65.2 | 47.9 | 95.0 (not judged: the limit holds at tt) | same runs |
-| decode at 82 degrees of carrier phase (0, tt) | 0 (margin 73.7 mV) | | | `signoff sim signoff/jamrel_review.toml chain --corner tt --at phase=82` |
-| power-down current, nA (at most 200, ff_hot) | 0.07 | -0.07 | 2.07 | `signoff sim signoff/jamrel.toml powerdown` |
-| rejection of a tone 2 MHz off, dB (at least 30; stretch 40) | 39.5 | 40.3 | 35.5 | `signoff sim signoff/jamrel.toml rejection`, before the fix "Rejection measurement: window one sample short" of Design failures, which moved a known 40.00 dB case by 0.03 dB |
-| comparator offset, sigma of 30 samples, mV (at most 5) | 1.74 | 1.81 | 1.68 | `signoff sim signoff/jamrel.toml comparator --samples 30` |
-| input noise at 5 MHz, an estimate from .noise with ph0 held on, nV/rtHz (stretch, at most 30) | 36.0 | 36.1 | 38.0 | `signoff sim signoff/jamrel.toml noise` |
-| common-mode loop phase margin, degrees (at least 45) | 110.0 | 73.6 | 111.6 | `signoff sim signoff/jamrel.toml cmfb` |
-| bias start-up, us (at most 3) | 0.46 | 0.93 | 0.33 | `signoff sim signoff/jamrel.toml startup` |
-| model agreement, logic bench, logic reset, flow | not built | | | listed in signoff/pending |
+CHAIN_ROWS
+| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.7 | | | `signoff sim signoff/jamrel.toml power --corner tt` |
+| rejection at the second filter output, jamrel_filter alone, dB (at least 30; stretch 40) | 39.3 | 42.6 | 36.6 | `signoff sim signoff/jamrel_filter.toml filter --corner C` |
+| in-band gain of both stages, jamrel_filter alone, dB | 31.3 | 32.3 | 30.4 | same runs |
+| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.158, unmet | 0.166, unmet | 0.154, unmet | same runs |
+| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 118.4, unmet | 119.0, unmet | 118.8, unmet | `signoff sim signoff/jamrel_filter.toml nodecap --corner C` |
+| common-mode loop phase margin, degrees (at least 45) | 67.7 | 49.8 | 67.1 | `signoff sim signoff/jamrel_review.toml cmfb --corner C --samples 0` |
+| servo phase margin, degrees (own row, at least 45) | 62.8 | 75.4 | 46.1 | `signoff sim signoff/jamrel_review.toml servo --corner C` |
+| stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.37 | 9.62, unmet | 4.20 | same runs |
+| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -95 to +56 | -121 to +47 | -82 to +60 | `signoff sim signoff/jamrel_review.toml cmfb --samples 30` (extreme seeds) |
+| input noise at 5 MHz, an estimate from .noise with ph0 held on, nV/rtHz (stretch, at most 30) | 37.1 | | | `signoff sim signoff/jamrel.toml noise --corner tt` |
+| bias start-up, us (at most 3) | 0.46 | | | `signoff sim signoff/jamrel.toml startup --corner tt` |
+| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | `signoff sim signoff/jamrel_review.toml detector_margin --samples 30` |
 
-Rows of our own design review (signoff/jamrel_review.toml), at tt, each from
-`signoff sim signoff/jamrel_review.toml BENCH --corner tt`. The stage and detector benches were
-also run at ss_cold and ff_hot (all their rows met but the node capacitance, 65.2 and 62.0 fF);
-`signoff run` judges every row at every corner:
+The rows not listed here (comparator offset, power-down current, the clock generator's and the
+stage's own rows, the rejection bench of the whole macro) are judged at every corner by CI's
+`signoff run`, whose log prints them; CI_NOTE
 
-| Row (limit) | tt | Bench |
-|---|---|---|
-| first mixer phase after the enable edge, ns (at least 40) | 46.7 | clkgen |
-| first clk_logic pulse, ns (at least 90) | 99.5 | clkgen |
-| smallest non-overlap gap, ns (0.5 to 6; 2 to 3 at tt) | 2.57 | clkgen |
-| clock generator and power gate in power-down, nA (50; 20) | 0.38; 0.02 | clkgen |
-| vdd_logic rise after the enable edge, ns (at most 100); droop, % (at most 5) | 42.8; 3.1 | clkgen |
-| reset held through a 10 us supply ramp with pd low; phases in order after it | yes; yes | clkgen |
-| stage 1 and stage 2 in-band gain with their real loads, dB (at least 14) | 17.6; 15.8 | stage |
-| mixer switch Ron at 130 and 200 mV above vcm, kOhm (at most 3) | 0.69; 0.86 | stage |
-| stage-1 output node capacitance besides the mixer, fF (at most 50) | 63.2, unmet | stage |
-| integrator residue after a dump, mV (at most 5) | 0.94 | detector |
-| worst-transition margins at the low- and high-gain ends, mV (at least 50) | 97.4; 75.5 | detector |
-| rejection over 5 mismatch samples at ss_cold, dB (at least 30) | 38.8 to 44.4 (ss_cold) | rejection, `--corner ss_cold --samples 5` |
-| stage-2 output common mode, mean and 3 sigma over 30 samples, mV (within 150) | -637 to +599, unmet | cmfb, `--samples 30` |
+The servo's margin under mismatch and at corners outside the locked three is weaker than the
+table shows: see the open list, signoff/pending, which CI prints.
 
-What is unmet or not built stands in signoff/pending with its best figure, and CI prints it.
+### Crossed corners
+
+`make crossed` runs each block's short benches once at the corners that the locked three
+leave out, with the rows of both configurations that are not tied to a corner or to samples.
+Its run on this machine (extracted filter) met every row at tt with resistors and capacitors
+high, and missed these:
+
+| Corner | Missed rows |
+|---|---|
+| ss, 1.62 V, 85 C, R and C high | switch Ron 4.67 kOhm at 130 mV above vcm and 12.3 kOhm at 200 mV (at most 3) |
+| ff, 1.62 V, 85 C, R and C low | switch Ron 3.32 kOhm at 200 mV above vcm (at most 3) |
+| ff, 1.98 V, 0 C, R and C low | servo phase margin 19.5 degrees (at least 45) |
+| tt, R and C low | servo phase margin 43.3 degrees (at least 45) |
+
+The stage bench's output-capacitance figure there (46 to 50 fF) is read on the schematic stage,
+which no longer carries wire loads; the extracted figure is the nodecap row above.
+
+### Records too long for CI
+
+`make decode-mismatch` runs the chain over five mismatch seeds at each corner (15 runs of about
+half an hour each). It has not been run yet; CI runs three seeds at tt (row decode_mismatch).
 
 ### CPU time
 
-One run of each bench at tt on this machine, one thread, from the time stamps of its deck and
-log (`signoff sim ... --corner tt`):
+One run of each bench on this machine, one thread, from the process's CPU time or, where
+noted, from the time stamps of its deck and log:
 
 | Bench | CPU time |
 |---|---|
-| chain | 113 min (110 to 113 min at the other corners and at 82 degrees) |
-| rejection | 6.5 min |
-| powerdown | 2.3 min |
-| clkgen | 2.9 min |
-| stage | 2.2 min |
-| detector | 46 s |
-| startup | 15 s |
-| comparator | 11 s a sample (90 samples in all) |
-| cmfb, noise | about 1 s |
+CPU_ROWS
 
-The chain bench sets CI's time: every corner of it runs at once, so CI should take somewhat more
-than one chain run, about two hours (an estimate: CI has not yet been run whole at this chain
-cost), against an aim of 30 minutes on 8 cores. The logic's transistors and
-the fine charge tolerance that its flops need (Design failures, "Chain: the hold counter skipped
-counts") take most of it.
+CI_TIME
 
 ## Ports
 
@@ -105,31 +105,36 @@ counts") take most of it.
 
 ## Getting started
 
-The project needs, on the PATH: ngspice 45, Yosys with read_slang, GNU make, Python 3 with NumPy,
-and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of the
+The project needs, on the PATH: ngspice 45, Yosys with read_slang, Icarus Verilog 13 (with
+ngspice's ivlng bridge for d_cosim), Magic, netgen, KLayout with its Python module, GNU make,
+Python 3 with NumPy, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of the
 specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that all that
 failed is on the open list, signoff/pending. The SKY130 PDK must be installed under $PDK_ROOT.
 
 On a fresh machine two commands do all the set-up and work:
 
-    make main     # builds the logic netlist, runs the chain and the rejection bench at tt
+    make main     # builds the logic and the layout, runs the chain and the filter bench at tt
     make test     # installs pytest if missing and runs the unit tests of the measurement code
 
-`make main` prints the decoded bits, the supply power and the rejection; the chain bench alone
-takes close to two hours of one core. Other entries:
+`make main` prints the decoded bits, the integrator margins and the filter's rejection; the
+chain takes about half an hour of one core. Other entries:
 
     make sim BENCH=noise CORNER=ss_cold               # one bench at one corner
     make sim CONFIG=signoff/jamrel_review.toml BENCH=clkgen
     make signoff                                      # signoff run on every configuration
+    make crossed                                      # short benches at the crossed corners
+    make decode-mismatch                              # the chain over five seeds a corner
+    make plot-layout                                  # doc/jamrel_filter_layout.png
     bash .ci/run                                      # what CI runs
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top netlist jamrel.spice with the wire loads between blocks |
+| spice/ | one subcircuit a block, jamrel_filter.spice with both stages, and the top netlist jamrel.spice with the wire loads between blocks |
 | rtl/ | jamrel_ctrl.sv, its Yosys script and the writer of its SPICE netlist |
-| benches/ | ngspice decks, their post scripts and the shared measurement code |
-| signoff/ | jamrel.toml (the specification's rows, with the locked limits copy), jamrel_review.toml (our own rows from the design review), pending |
+| layout/ | jamrel_filter.py, which draws both filter stages with klayout.db, and plot.py for its picture |
+| benches/ | ngspice decks, their post scripts, the command bench nodecap, the co-simulation wrapper of ctrl and the shared measurement code |
+| signoff/ | jamrel.toml (the specification's rows, with the locked limits copy, and our rows on the chain), jamrel_filter.toml (the drawn filter, with its locked limits copy), jamrel_review.toml (our own rows from the design review), pending |
 | tests/ | unit tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, failure notes |
+| doc/ | design review table, failure notes, the layout's picture |
