@@ -34,18 +34,32 @@ rsrcn srcn inn 5k
 
 xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
 
-* Detector as the load
-* dump held on, where its input loads stage 2 most; its bias from bench sources as above
-iibd vdd ibd 1u
-ribd vdd ibd 20meg
-iithr vdd ithr 56n
-rithr vdd ithr 20meg
-vvdump vdumpsrc 0 0.85
-rvdump vdumpsrc vdump 40k
-vdump_ctrl dumpsrc 0 {vdd}
-rdump_ctrl dumpsrc dump 1k
-xdetector vdd 0 pd outp outn ibd ithr vdump dump vint jamrel_detector
-cvint vint 0 30f
+* Detector's input as the load
+* The detector's own network in kit devices: 400 kOhm per side to a bypassed midpoint, and
+* 0.5 pF couplers into the squarer's gates (one 2/0.25 lower-pair device and two 3/1 quad
+* devices a side), held near their levels through 1 MOhm as while dump is high, where the
+* detector loads stage 2 most.
+xloadp outp loadmid 0 sky130_fd_pr__res_high_po w=0.35 l=400
+xloadn outn loadmid 0 sky130_fd_pr__res_high_po w=0.35 l=400
+xbypass loadmid 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+vlevel_low level_low 0 0.75
+vlevel_up level_up 0 0.93
+vtail tail 0 0.4
+vquad quad 0 0.6
+xcouple_low_p gate_low_p outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcouple_low_n gate_low_n outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcouple_up_p gate_up_p outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcouple_up_n gate_up_n outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrestore_low_p gate_low_p level_low 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+xrestore_low_n gate_low_n level_low 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+xrestore_up_p gate_up_p level_up 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+xrestore_up_n gate_up_n level_up 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+xlow_p tail gate_low_p tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlow_n tail gate_low_n tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_pp quad gate_up_p quad 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_np quad gate_up_p quad 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_pn quad gate_up_n quad 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_nn quad gate_up_n quad 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 set num_threads=1
