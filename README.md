@@ -31,18 +31,29 @@ netlist (capacitance only); the other blocks are transistor schematics with esti
 loads. In the chain bench the logic (jamrel_ctrl) runs as its synthesised gate netlist in
 Icarus through ngspice's d_cosim, and its outputs reach the analog side through kit buffers;
 the power and powerdown benches simulate its cells' transistors. Nothing comes from the
-real-number model, which is not built yet. Each figure is from one `signoff sim` run of the
-bench named at each corner, one thread a run, fixed seed 1. The corners are tt (1.8 V, 27 C),
+real-number model, which is not built yet. Each figure is from one run of the bench named at
+each corner, one thread a run, fixed seed 1: either CI's `signoff run` on a clean clone or a
+`signoff sim` run. signoff calls a row of kind models "met on the schematic" whenever any block
+is a schematic, so its log says so for these rows too. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-CHAIN_ROWS
+| decode: wrong bits of 1011 at 2 mV peak, 37 degrees (0) | 0 | 0 | 0 | CI, `signoff run signoff/jamrel.toml` (chain bench) |
+| integrator margin, worst of the four decisions, mV | 131.6 (a 0 after a 1) | 75.9 (the first 1) | 123.9 (a 0 after a 1) | same runs |
+| decode at 82 degrees of carrier phase (own row, 0, tt) | 0 (margin 130.4 mV) | | | same run |
+| decode over three mismatch seeds (own row, 0, tt) | 0, 0, 0 (worst margins 48.9, 155.5, 146.3 mV) | | | same run |
+| enable edge to the first fall of dump, us (own row, 12.3 to 12.8) | 12.583 | 12.586 | 12.582 | same runs |
+| supply power while decoding, ctrl's cells left out, uW (not a row) | 66.2 | 47.4 | 97.2 | same runs |
+| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 38.9 | 40.3 | 35.9 | same CI run (rejection bench) |
+| power-down current, nA (at most 200, ff_hot) | | | 2.07 | same CI run (powerdown bench) |
+| comparator offset, sigma of 30 samples, mV (at most 5) | 1.69 to 1.82 over the corners | | | same CI run (comparator bench) |
 | active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.7 | | | `signoff sim signoff/jamrel.toml power --corner tt` |
-| rejection at the second filter output, jamrel_filter alone, dB (at least 30; stretch 40) | 39.3 | 42.6 | 36.6 | `signoff sim signoff/jamrel_filter.toml filter --corner C` |
-| in-band gain of both stages, jamrel_filter alone, dB | 31.3 | 32.3 | 30.4 | same runs |
-| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.158, unmet | 0.166, unmet | 0.154, unmet | same runs |
-| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 118.4, unmet | 119.0, unmet | 118.8, unmet | `signoff sim signoff/jamrel_filter.toml nodecap --corner C` |
+| rejection at the second filter output, jamrel_filter alone, dB (at least 30) | 39.7 | 41.9 | 36.9 | `signoff run signoff/jamrel_filter.toml` on a clean clone (filter bench) |
+| in-band gain of both stages, jamrel_filter alone, dB | 31.8 | 31.7 | 30.8 | same run |
+| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.159, unmet | 0.166, unmet | 0.154, unmet | same run |
+| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 118.4, unmet | 119.0, unmet | 118.8, unmet | same run (nodecap bench) |
+| DRC (KLayout deck and Magic), LVS (netgen), capacitance extraction of jamrel_filter | clean, matched, done | | | same run; area 0.0415 mm2 (370.2 by 112.0 um) |
 | common-mode loop phase margin, degrees (at least 45) | 67.7 | 49.8 | 67.1 | `signoff sim signoff/jamrel_review.toml cmfb --corner C --samples 0` |
 | servo phase margin, degrees (own row, at least 45) | 62.8 | 75.4 | 46.1 | `signoff sim signoff/jamrel_review.toml servo --corner C` |
 | stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.37 | 9.62, unmet | 4.20 | same runs |
@@ -51,9 +62,15 @@ CHAIN_ROWS
 | bias start-up, us (at most 3) | 0.46 | | | `signoff sim signoff/jamrel.toml startup --corner tt` |
 | worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | `signoff sim signoff/jamrel_review.toml detector_margin --samples 30` |
 
-The rows not listed here (comparator offset, power-down current, the clock generator's and the
-stage's own rows, the rejection bench of the whole macro) are judged at every corner by CI's
-`signoff run`, whose log prints them; CI_NOTE
+The rows not listed here (the clock generator's and the stage's own rows, the detector's
+residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
+The stage bench reads single stages on their schematic, which no longer carries wire loads,
+so its gains are a little high; the filter bench gives the extracted gain.
+
+The common-mode loop loses margin once drawn: on the schematic filter (no wire loads) the cmfb
+bench gives 86.7, 65.2 and 87.4 degrees at tt, ss_cold and ff_hot, against 67.7, 49.8 and 67.1
+extracted (`signoff sim signoff/jamrel_review.toml cmfb --samples 0`, with and without
+`--schematic`).
 
 The servo's margin under mismatch and at corners outside the locked three is weaker than the
 table shows: see the open list, signoff/pending, which CI prints.
@@ -87,9 +104,35 @@ noted, from the time stamps of its deck and log:
 
 | Bench | CPU time |
 |---|---|
-CPU_ROWS
+| chain | 39 to 41 min on the extracted filter (CI, 7 runs); 24 min on the schematic filter |
+| rejection | 22 to 25 min on the extracted filter (CI); 6.5 min on the schematic |
+| power | 20 min |
+| filter | 10 min (13 to 14 with the detector cell as its load) |
+| powerdown | 3.1 min |
+| clkgen | 2.9 min |
+| stage | 2.7 min |
+| detector | 51 s |
+| startup | 24 s |
+| nodecap | under 20 s |
+| detector_margin | 12 to 14 s a sample (90 samples in all) |
+| comparator | 11 s a sample (90 samples in all) |
+| cmfb, servo, noise | a few seconds each |
 
-CI_TIME
+The chain and power figures are the process's CPU time sampled every 20 s during CI's run;
+the others are from earlier runs at tt on the same netlists, the filter, stage, clkgen and
+servo runs from the process's CPU time and the rest from the time stamps of deck and log.
+
+CI's whole run on a clean clone of this tree took about 95 minutes on 8 cores, against an aim
+of 30 and a limit of 45 that the project set itself (CI's hard cap is 120). The chain's seven
+runs take about 290 CPU minutes and the rejection bench's eight about 185; with everything else
+CI needs about 600 CPU minutes, so no ordering brings it under 75 minutes on 8 cores. The
+extracted filter holds each finger and resistor bar as a device of its own, which nearly
+doubled the chain's and the rejection bench's time against the schematic. This stays open.
+In that run one configuration failed: the filter bench timed out at a lower priority, and its
+rows were void because the detector was a listed cell with no layout. Both were mended (the
+detector's input network is now part of the filter bench, and the run limits are longer), and
+`signoff run signoff/jamrel_filter.toml` was rerun on a clean clone; the whole of CI was not
+run again.
 
 ## Ports
 
