@@ -48,7 +48,7 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, l
 | rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 38.9 | 40.3 | 35.9 | same CI run (rejection bench) |
 | power-down current, nA (at most 200, ff_hot) | | | 2.07 | same CI run (powerdown bench) |
 | comparator offset, sigma of 30 samples, mV (at most 5) | 1.69 to 1.82 over the corners | | | same CI run (comparator bench) |
-| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.7 | | | `signoff sim signoff/jamrel.toml power --corner tt` |
+| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.7 | | | same CI run (power bench) |
 | rejection at the second filter output, jamrel_filter alone, dB (at least 30) | 39.7 | 41.9 | 36.9 | `signoff run signoff/jamrel_filter.toml` on a clean clone (filter bench) |
 | in-band gain of both stages, jamrel_filter alone, dB | 31.8 | 31.7 | 30.8 | same run |
 | output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.159, unmet | 0.166, unmet | 0.154, unmet | same run |
@@ -122,17 +122,22 @@ The chain and power figures are the process's CPU time sampled every 20 s during
 the others are from earlier runs at tt on the same netlists, the filter, stage, clkgen and
 servo runs from the process's CPU time and the rest from the time stamps of deck and log.
 
-CI's whole run on a clean clone of this tree took about 95 minutes on 8 cores, against an aim
-of 30 and a limit of 45 that the project set itself (CI's hard cap is 120). The chain's seven
-runs take about 290 CPU minutes and the rejection bench's eight about 185; with everything else
-CI needs about 600 CPU minutes, so no ordering brings it under 75 minutes on 8 cores. The
-extracted filter holds each finger and resistor bar as a device of its own, which nearly
-doubled the chain's and the rejection bench's time against the schematic. This stays open.
-In that run one configuration failed: the filter bench timed out at a lower priority, and its
-rows were void because the detector was a listed cell with no layout. Both were mended (the
-detector's input network is now part of the filter bench, and the run limits are longer), and
-`signoff run signoff/jamrel_filter.toml` was rerun on a clean clone; the whole of CI was not
-run again.
+CI's whole run on a clean clone of this tree took 5,497 s (92 minutes) and 540 CPU minutes on
+8 cores, against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap is
+120). The chain's seven runs take about 290 CPU minutes and the rejection bench's eight about
+185, so no ordering brings CI under about 70 minutes on 8 cores. The extracted filter holds each
+finger and resistor bar as a device of its own, which nearly doubled the chain's and the
+rejection bench's time against the schematic. This stays open.
+
+In that run the macro's configuration ended SIGNOFF OPEN, and the other two failed. The filter
+bench listed the detector, a cell with no layout, as its load, which voids its rows in a
+configuration of kind analog, and several benches of both configurations ran past their run
+limits at the lower priority while the chain held every core (clkgen and stage at 20 minutes,
+rejection over seeds at 45, filter at 45). The rows that did run in jamrel_review.toml were met
+but for servo_settling_stage2, which is on the open list. The detector's input network is now
+part of the filter bench, and every bench of the two lower-priority configurations has a
+100-minute limit. `signoff run signoff/jamrel_filter.toml` was rerun on a clean clone after the
+fix and ended SIGNOFF OPEN; the whole of CI was not run again.
 
 ## Ports
 
