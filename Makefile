@@ -50,7 +50,6 @@ test:
 
 # the main job: the chain and the drawn filter at the typical corner, side by side
 main:
-	$(MAKE) build
 	$(MAKE) -j 2 chain filter
 
 chain: build

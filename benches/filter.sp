@@ -35,7 +35,9 @@ rsrcn srcn inn 5k
 xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
 
 * Detector's input as the load
-* The detector's own network in kit devices: 400 kOhm per side to a bypassed midpoint, and
+* The drawn block's configuration voids any row whose bench uses a cell with no layout, so the
+* detector's input network is written out here in kit devices: 400 kOhm per side to a
+* bypassed midpoint, and
 * 0.5 pF couplers into the squarer's gates (one 2/0.25 lower-pair device and two 3/1 quad
 * devices a side), held near their levels through 1 MOhm as while dump is high, where the
 * detector loads stage 2 most.
