@@ -8,12 +8,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl layout plot-layout test main chain filter sim signoff decode-mismatch crossed clean
+.PHONY: all build ctrl layout extract plot-layout test main chain filter sim signoff decode-mismatch crossed clean
 
 all: build
 
 # everything that the sign-off runs read
-build: ctrl layout
+build: ctrl layout extract
 
 # control logic: Yosys into sky130_fd_sc_hd, then SPICE on the kit's cell netlists, and the
 # gate netlist compiled for Icarus, which the chain bench runs through d_cosim
@@ -38,6 +38,16 @@ layout: build/layout/jamrel_filter.gds
 
 build/layout/jamrel_filter.gds: layout/jamrel_filter.py
 	$(LAYOUT_PYTHON) layout/jamrel_filter.py $@
+
+# the filter's extraction (signoff's, by Magic) with its fingers merged, which the macro's
+# benches simulate
+extract: build/merged/jamrel_filter.spice
+
+build/merged/jamrel_filter.spice: build/layout/jamrel_filter.gds layout/merge_fingers.py \
+		spice/jamrel_filter.spice spice/jamrel_stage.spice spice/jamrel_servo.spice
+	signoff extract signoff/jamrel_filter.toml jamrel_filter
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/jamrel_filter.spice $@
 
 plot-layout: doc/jamrel_filter_layout.png
 

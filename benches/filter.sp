@@ -68,8 +68,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-* reltol 1e-3 and steps of up to 5 ns, as in the rejection bench
-option reltol=1e-3
+* reltol 1e-3 and steps of up to 5 ns, as in the rejection bench, and device bypass, which
+* with the merged fingers left every figure at tt unchanged to four digits
+option reltol=1e-3 bypass=1
 
 * no input: what reaches the output at exactly the clock's 5 MHz
 alterparam amplitude=0

@@ -109,25 +109,27 @@ Second review
      - serious
      - dump is held until about 2.5 us after each bit edge, so the tail is not integrated,
        and the threshold is set for the 7.5 us window.
-     - chain bench at 37 degrees (decode) and at 82 degrees, 45 degrees further
-       (decode_other_phase).
+     - chain bench at 37 degrees (decode), and at 82 degrees, 45 degrees further, over
+       three mismatch seeds (decode_mismatch).
    * - S2
      - Only one filter stage is drawn and extracted, so a fault in the wiring between the two
        stages or along the phase lines would pass every row.
      - serious
      - The drawn block is jamrel_filter, both stages with their inter-stage and phase wiring,
        and its extracted netlist serves the rejection, model and chain benches.
-     - not built yet; listed as open.
+     - DRC, LVS and extraction of jamrel_filter, and the rejection and filter benches on its
+       extracted netlist; the chain, power, noise and cmfb benches run it too. The model's
+       bench is not built yet.
    * - S3
      - The DC gain within a stage amplifies the input pair's offset, so at ss_cold one output
        sits high enough to turn its mixer switch off.
      - serious
      - vcm is 0.6 V instead of 0.75 V and the switches are lvt, so Ron stays under 3 kOhm at
        200 mV above vcm at ss_cold.
-     - stage bench (switch_ron, switch_ron_offset); rejection over mismatch at ss_cold
-       (rejection_mismatch). A wider case is still open: the output common mode itself
-       strays by up to 600 mV at 3 sigma (common_mode_mismatch), which the review did not
-       foresee.
+     - stage bench (switch_ron, switch_ron_offset); the filter bench over five mismatch
+       seeds at ss_cold (rejection_mismatch). The output common mode itself strayed by up to
+       600 mV at 3 sigma in the first cut, which the review did not foresee; the servo of
+       the first change brings it within 150 mV (common_mode_mismatch).
    * - S4
      - A supply ramp with pd already low leaves the clock generator and the logic without a
        reset, so valid can rise at once with a random dout.

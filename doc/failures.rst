@@ -541,3 +541,33 @@ Fix
 Run
    ``signoff sim signoff/jamrel_filter.toml filter nodecap --corner tt`` (with the 90 kOhm
    servo return).
+
+CI: 92 minutes on 8 cores
+-------------------------
+Symptom
+   CI's whole run on a clean clone took 5,497 s and 540 CPU minutes, against the 45 minutes
+   that the project allows itself. The chain took 39 to 41 CPU minutes a run on the extracted
+   filter and the rejection bench 22 to 25.
+Cause
+   Three things, found in a 6 us cut of the chain at tt. Magic writes each finger of the
+   filter's transistors as a device of its own (278 transistors where the schematic has 98
+   groups), and the dummies as well. ngspice's default solver spent a quarter of the run
+   factoring the matrix. The clock generator's 229 transistors are evaluated at every
+   iteration, switching or not. Eight cuts run at once took 1.3 times the CPU of two, so CI's
+   figures are inflated by the load as well.
+Fix
+   The macro's benches simulate the extraction with its fingers merged (layout/merge_fingers.py,
+   m and mult set to the count, dummies dropped), which signoff accepts as an extraction of the
+   cell. Every configuration sets KLU, which factored the cut's matrix about four times faster.
+   The chain and filter benches set device bypass. The three mismatch seeds of the chain now
+   run at the second carrier phase, so one set of runs serves both cases, and the rejection
+   over mismatch runs on the filter bench. The chain at tt then took about 25 CPU minutes without
+   bypass and 21 with it (margins 131.6 and 132.7 mV, integrator within 5 mV), the rejection
+   bench 10 (38.902 dB, as before), the filter bench 3.8 (from 10.6, figures equal to four
+   digits) and the power bench 10.3 (58.72 uW, as before).
+Run
+   The cut, by hand with ngspice on the decks that signoff wrote (scratch, not kept); then
+   ``signoff sim signoff/jamrel.toml chain --corner tt --samples 0`` with and without bypass,
+   ``signoff sim signoff/jamrel.toml rejection --corner tt``, ``signoff sim
+   signoff/jamrel.toml power --corner tt`` and ``signoff sim signoff/jamrel_filter.toml filter
+   --corner tt``.
