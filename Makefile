@@ -39,13 +39,13 @@ layout: build/layout/jamrel_filter.gds
 build/layout/jamrel_filter.gds: layout/jamrel_filter.py
 	$(LAYOUT_PYTHON) layout/jamrel_filter.py $@
 
-# the filter's extraction (signoff's, by Magic) with its fingers merged, which the macro's
-# benches simulate
+# the filter's extraction (signoff's, by Magic) with its fingers merged, which every bench
+# simulates
 extract: build/merged/jamrel_filter.spice
 
 build/merged/jamrel_filter.spice: build/layout/jamrel_filter.gds layout/merge_fingers.py \
 		spice/jamrel_filter.spice spice/jamrel_stage.spice spice/jamrel_servo.spice
-	signoff extract signoff/jamrel_filter.toml jamrel_filter
+	signoff extract signoff/jamrel_filter.toml jamrel_filter -D merged=
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/jamrel_filter.spice $@
 

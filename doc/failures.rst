@@ -561,10 +561,10 @@ Fix
    cell. Every configuration sets KLU, which factored the cut's matrix about four times faster.
    The chain and filter benches set device bypass. The three mismatch seeds of the chain now
    run at the second carrier phase, so one set of runs serves both cases, and the rejection
-   over mismatch runs on the filter bench. The chain at tt then took about 25 CPU minutes without
-   bypass and 21 with it (margins 131.6 and 132.7 mV, integrator within 5 mV), the rejection
-   bench 10 (38.902 dB, as before), the filter bench 3.8 (from 10.6, figures equal to four
-   digits) and the power bench 10.3 (58.72 uW, as before).
+   over mismatch runs on the filter bench. The chain at tt then took about 25 CPU minutes
+   without bypass and 21 with it (margins 131.6 and 132.7 mV, integrator within 5 mV), the
+   rejection bench 10 (38.902 dB, as before), the filter bench 3.8 (from 10.6, figures
+   equal to four digits) and the power bench 10.3 (58.72 uW, as before).
 Run
    The cut, by hand with ngspice on the decks that signoff wrote (scratch, not kept); then
    ``signoff sim signoff/jamrel.toml chain --corner tt --samples 0`` with and without bypass,
