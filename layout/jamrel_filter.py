@@ -127,18 +127,23 @@ def mos_group(pen, x0, spec, columns):
     islands, tap_net = spec["islands"], spec["tap"]
     devices = [island for island in islands if island != "tap"]
     each_gate = spec.get("each_gate", False)
-    region_nets = spec.get("straps") or [tap_net] + [net for gates, regions in devices for net in regions]
-    region_nets = list(dict.fromkeys(region_nets))
+    # A tuple in straps puts its nets on one strap row, for islands that do not overlap.
+    region_rows = spec.get("straps") or [tap_net] + [net for gates, regions in devices for net in regions]
+    region_rows = list(dict.fromkeys(row if isinstance(row, tuple) else (row,) for row in region_rows))
     gate_nets = [] if each_gate else list(dict.fromkeys(net for gates, regions in devices for net in gates))
     # Output straps keep an extra 0.6 um from their neighbours, which takes a few fF off
     # each output node.
     strap_y, y = {}, w + 0.45
-    for index, net in enumerate(region_nets):
-        apart = net in ("outp", "outn")
+    for index, row in enumerate(region_rows):
+        apart = bool(set(row) & {"outp", "outn"})
         y += 0.6 * (apart and index > 0)
-        strap_y["region", net] = y
+        strap_y.update({("region", net): y for net in row})
         y += 0.62 + 0.6 * apart
-    strap_y.update({("gate", net): -1.32 - 0.62 * index for index, net in enumerate(gate_nets)})
+    # the input gates keep a wider gap between their straps, against p to n coupling
+    gate_y = -1.32
+    for net in gate_nets:
+        strap_y["gate", net] = gate_y
+        gate_y -= 0.62 + 0.6 * (net in ("gate_p", "gate_n"))
     contacts = {net: [] for net in strap_y}
     pins = []
 
@@ -211,11 +216,17 @@ def mos_group(pen, x0, spec, columns):
 
     # straps and their pins
     right = last
+    extents = {}
     for key, y in strap_y.items():
         # output straps take their pin at the end nearest the mixer
         start = max(contacts[key]) if key[1] in ("outp", "outn") else min(contacts[key])
         column_x = columns.take(pen.dx + start, pen.dx + min(contacts[key]), pen.dx + max(contacts[key])) - pen.dx
-        pen.rect("met1", min(contacts[key] + [column_x]) - 0.16, y - 0.16, max(contacts[key] + [column_x]) + 0.16, y + 0.16)
+        low, high = min(contacts[key] + [column_x]) - 0.16, max(contacts[key] + [column_x]) + 0.16
+        for other, (a, b) in extents.get(y, {}).items():
+            if low < b + 0.3 and a < high + 0.3:
+                raise SystemExit(f"straps {key[1]} and {other} overlap on one row")
+        extents.setdefault(y, {})[key[1]] = (low, high)
+        pen.rect("met1", low, y - 0.16, high, y + 0.16)
         for cx in contacts[key]:
             mcon(pen, cx, y)
         via1(pen, column_x, y)
@@ -328,8 +339,9 @@ class Channel:
     def __init__(self, y0):
         self.y0 = y0
 
-    def route(self, pen, pins, through=(), reach=None, bottom_nets=(), top_nets=(), top_row=None):
-        reach = reach or {}
+    def route(self, pen, pins, through=(), reach=None, fixed=None, clear=()):
+        """fixed puts a net on a given row; clear leaves a row empty over the span of a net."""
+        reach, fixed = reach or {}, fixed or {}
         spans = {}
         for pin in pins:
             low, high = spans.get(pin.net, (pin.x, pin.x))
@@ -339,32 +351,29 @@ class Channel:
             spans[net] = (min(a, low), max(b, high))
         rows = []
         track = {}
-        # a None in bottom_nets leaves its row empty, as a gap beside the net below it
-        forced = [(net, row) for row, net in enumerate(bottom_nets) if net in spans]
 
-        def place(net, row_index):
+        def hold(row_index, span):
             while len(rows) <= row_index:
                 rows.append([])
-            rows[row_index].append(spans[net])
-            track[net] = row_index
+            rows[row_index].append(span)
 
-        for net, row_index in forced:
-            place(net, row_index)
-        while len(rows) < len(bottom_nets):
-            rows.append([])
-        rest = sorted((net for net in spans if net not in track and net not in top_nets), key=lambda n: spans[n][0])
-        start = len(bottom_nets)
-        for net in rest:
+        for net, row_index in fixed.items():
+            if net in spans:
+                hold(row_index, spans[net])
+                track[net] = row_index
+        for row_index, net in clear:
+            if net in spans:
+                low, high = spans[net]
+                hold(row_index, (low - 1.0, high + 1.0))
+        for net in sorted((net for net in spans if net not in track), key=lambda n: spans[n][0]):
             low, high = spans[net]
-            index = start
+            index = 0
             while index < len(rows) and any(not (high + 1.0 < a or low - 1.0 > b) for a, b in rows[index]):
                 index += 1
-            place(net, index)
+            hold(index, spans[net])
+            track[net] = index
         self.rows = len(rows)
         self.x = spans
-        for net in top_nets:
-            if net in spans:
-                place(net, top_row if top_row is not None else len(rows))
         self.y = {net: self.y0 + 0.5 + TRACK_PITCH * index for net, index in track.items()}
 
         drops = []
@@ -465,10 +474,10 @@ TRANSISTOR_ROWS = [
          fingers(1, "tail", "pd", "vss"),
          fingers(1, "mirror", "pd", "vss"),
          fingers(1, "gate_bias", "pd", "vss")])),
-     ("mos", dict(NFET, w=0.6, l=0.35, straps=["drain_p", "outn", "vss", "outp", "drain_n"], islands=[
+     ("mos", dict(NFET, w=0.6, l=0.35, straps=[("outn", "outp"), ("drain_p", "drain_n"), "vss"], islands=[
          fingers(10, "outn", "ibias", "drain_p"),
          fingers(10, "outp", "ibias", "drain_n")])),
-     ("mos", dict(NFET, w=0.42, l=0.25, straps=["outp", "vss", "outn"], islands=[
+     ("mos", dict(NFET, w=0.42, l=0.25, straps=[("outp", "outn"), "vss"], islands=[
          fingers(1, "outp", "pd", "vss"),
          fingers(1, "outn", "pd", "vss")]))],
     [("mos", dict(PFET, w=0.42, l=0.25, islands=[
@@ -480,7 +489,7 @@ TRANSISTOR_ROWS = [
          fingers(2, "error_sense", "error_sense", "vdd"),
          fingers(2, "cmfb", "cmfb", "vdd")])),
      ("mos", dict(PFET, w=0.5, l=4, straps=["outp", "vdd"], islands=[fingers(5, "outp", "pbias", "vdd")] * 3)),
-     ("mos", dict(PFET, w=0.5, l=0.5, straps=["outp", "vdd", "outn"], islands=[
+     ("mos", dict(PFET, w=0.5, l=0.5, straps=[("outp", "outn"), "vdd"], islands=[
          fingers(5, "outp", "cmfb", "vdd"),
          fingers(5, "outn", "cmfb", "vdd")]))],
     [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"), fingers(2, "tail", "pbias", "vdd")])),
@@ -494,6 +503,7 @@ TRANSISTOR_ROWS = [
 PATHS = [(k, side) for side in "pn" for k in range(4)]
 SWITCH_PITCH = 2.0
 SWITCHES = dict(NFET, lvt=True, w=2.5, l=0.15, each_gate=True, gap=SWITCH_PITCH - 0.73,
+                straps=[("outp", "outn")] + [(f"plate_{k}p", f"plate_{k}n") for k in range(4)] + ["vss"],
                 islands=[([f"ph{k}"], [f"plate_{k}{side}", f"out{side}"]) for k, side in PATHS[:4]] + ["tap"]
                 + [([f"ph{k}"], [f"plate_{k}{side}", f"out{side}"]) for k, side in PATHS[4:]])
 PLATE_CLAMPS = dict(NFET, w=0.42, l=0.25,
@@ -606,6 +616,10 @@ def path_array(pen):
 CAP = 22.2
 DELAY_CAP = 31.4
 SPINE_ROWS = 29
+# Fixed spine rows. The outputs share the top of the spine with the transistor rows above it,
+# three empty rows apart, and the gate nets sit far apart near the ends of their pins.
+ROWS = {"gate_p": 0, "gate_n": 22, "outp": 24, "outn": 28}
+CLEAR = [(1, "gate_p"), (21, "gate_n"), (23, "gate_n"), (23, "outp"), (25, "outp"), (26, "outp"), (27, "outp")]
 MIXER_ROWS = 14
 ARRAY_WIDTH = 76.0
 
@@ -633,13 +647,14 @@ def stage(layout, cell, tile_x):
     spine_bottom = 100.0
     spine_top = spine_bottom + 1.0 + TRACK_PITCH * (SPINE_ROWS - 1)
 
-    # Capacitors left of the core. The coupling capacitors straddle the spine so that the
-    # previous stage's output tracks, the spine's bottom and top rows, land on their plates.
+    # Capacitors left of the core. The previous stage's output tracks end on the coupling
+    # capacitors' bottom plates: Cp's top edge holds the outp row and Cn's bottom edge the outn row.
     caps = []
-    cp_y = spine_bottom + 1.2 - CAP
-    cn_y = spine_top - 1.2
-    caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", spine_bottom + 0.7, 26.0))
-    caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", spine_top - 0.7, 27.0))
+    row_y = {net: spine_bottom + 0.5 + TRACK_PITCH * row for net, row in ROWS.items()}
+    cp_y = row_y["outp"] + 0.3 - CAP
+    cn_y = row_y["outn"] - 0.4
+    caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", row_y["gate_p"], 26.0))
+    caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", cn_y + 0.5, 27.0))
     # hold capacitor under Cp
     hold_y = cp_y - 2.0 - CAP
     caps.append(cap_with_pin(pen, 1.5, hold_y, CAP, "gate_bias", hold_y + CAP - 0.5, 28.0, (0.14, 0.14, 0.6, 0.14)))
@@ -716,8 +731,8 @@ def stage(layout, cell, tile_x):
     reach = {"outp": (width - 5.0, width + 2.0), "outn": (width - 5.0, width + 2.0)}
     spine.route(top_pen, res_pins + mos_pins + switch_pins + caps + rail_pins, through=through,
                 reach={net: (tile_x + a, tile_x + b) for net, (a, b) in reach.items()},
-                bottom_nets=["outp", None], top_nets=["outn"], top_row=SPINE_ROWS - 1)
-    if spine.rows > SPINE_ROWS - 1:
+                fixed=ROWS, clear=CLEAR)
+    if spine.rows > SPINE_ROWS:
         raise SystemExit(f"spine needs {spine.rows} rows")
     return dict(width=width, spine=spine, trunks=trunks, vss_rail=vss_rail, pd_rail=pd_rail, vdd_rail=vdd_rail,
                 phase_top=phase_top, cp_y=cp_y, cn_y=cn_y)
