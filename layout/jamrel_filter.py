@@ -445,8 +445,9 @@ RESISTORS = [
              bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
     ("res", [bars("replica_res", 52, 2, "replica_source", "vss", 0.69),
              bars("load_sink_res", 52, 2, "load_sink_source", "vss", 0.69)]),
+    # Rcm mirrored about its sense end, so each output bar has the same neighbours
     ("res", [bars("sense_p", 360, 8, "outp", "sense"),
-             bars("sense_n", 360, 8, "outn", "sense")]),
+             bars("sense_n", 360, 8, "sense", "outn")]),
 ]
 
 # Transistors sit above the spine in three rows, the first nearest to it. Output straps
@@ -488,7 +489,7 @@ TRANSISTOR_ROWS = [
      ("mos", dict(PFET, w=0.5, l=0.5, islands=[
          fingers(2, "error_sense", "error_sense", "vdd"),
          fingers(2, "cmfb", "cmfb", "vdd")])),
-     ("mos", dict(PFET, w=0.5, l=4, straps=["outp", "vdd"], islands=[fingers(5, "outp", "pbias", "vdd")] * 3)),
+     ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outp"], islands=[fingers(5, "outp", "pbias", "vdd")] * 3)),
      ("mos", dict(PFET, w=0.5, l=0.5, straps=[("outp", "outn"), "vdd"], islands=[
          fingers(5, "outp", "cmfb", "vdd"),
          fingers(5, "outn", "cmfb", "vdd")]))],
@@ -664,6 +665,10 @@ def stage(layout, cell, tile_x):
 
     # resistors below the spine, transistors above it
     res_right, res_pins, res_depth = place_band(pen.moved(0, spine_bottom - 0.5), core_x, RESISTORS, below)
+    # The Rcm output drops cross the whole spine. No drop from above may run beside them.
+    for pin in res_pins:
+        if pin.net in ("outp", "outn"):
+            above.used.update(round(pin.x + dx, 3) for dx in (-1.5, -0.5, 0.5, 1.5))
     mos_right, mos_pins, mos_depth = place_rows(pen.moved(0, spine_top + 0.5, flip=True), core_x, TRANSISTOR_ROWS, above)
     mixer_x = float(int(max(res_right, mos_right)) + 2)
     through = [("met2", pin.net, pin.x, pin.y, spine_bottom) for pin in res_pins]
