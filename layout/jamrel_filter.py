@@ -763,6 +763,14 @@ def main(target):
     pen.rect("met3", 0, first["pd_rail"] - 0.3, right, first["pd_rail"] + 0.3)
     pen.rect("met2", 0, first["vdd_rail"] - 0.3, right, first["vdd_rail"] + 0.3)
 
+    # Each Cn gets a vdd strip above it, as far off as the hold plate lies below Cp, so both
+    # inputs see the same edges. The strip also keeps the phase feed off stage 2's inn plate.
+    for offset in (0.0, pitch):
+        low = first["cn_y"] + CAP + 0.14 + 1.72
+        pen.rect("met3", offset + 1.36, low, offset + 1.5 + CAP + 0.14, first["vdd_rail"] + 0.3)
+        for x in (4.0, 12.0, 20.0):
+            via2(pen, offset + x, first["vdd_rail"])
+
     # Phase feed: each port sits halfway between its two trunks, and the stub, feed,
     # trunk and tap add up to the same length for all sixteen switches.
     feed_y = {k: first["vdd_rail"] + 1.5 + 1.5 * k for k in range(4)}
