@@ -139,7 +139,7 @@ def mos_group(pen, x0, spec, columns):
         y += 0.6 * (apart and index > 0)
         strap_y.update({("region", net): y for net in row})
         y += 0.62 + 0.6 * apart
-    # the input gates keep a wider gap between their straps, against p to n coupling
+    # input gate straps 0.6 um further apart
     gate_y = -1.32
     for net in gate_nets:
         strap_y["gate", net] = gate_y
@@ -450,8 +450,9 @@ RESISTORS = [
              bars("sense_n", 360, 8, "sense", "outn")]),
 ]
 
-# Transistors sit above the spine in three rows, the first nearest to it. Output straps
-# run with vdd or vss between outp and outn, and apart from pbias.
+# Transistors sit above the spine in three rows, the first nearest to it. Where a group holds
+# both outputs, outp and outn share the strap row nearest the diffusion. Both load rows keep
+# their output strap beyond the vdd strap, away from the pbias poly.
 TRANSISTOR_ROWS = [
     [("mos", input_pair()),
      ("mos", dict(NFET, lvt=True, w=0.6, l=0.35, islands=[
