@@ -571,3 +571,33 @@ Run
    ``signoff sim signoff/jamrel.toml rejection --corner tt``, ``signoff sim
    signoff/jamrel.toml power --corner tt`` and ``signoff sim signoff/jamrel_filter.toml filter
    --corner tt``.
+
+Layout: output node capacitance and clock tone, second drawing
+---------------------------------------------------------------
+Symptom
+   With the first drawing, 118.4 fF on a stage-1 output besides the mixer and 0.159 mV at
+   5.000 MHz referred to the input, both at tt.
+Cause
+   The stage outputs ran in the bottom rows of the channel between resistors and
+   transistors, so every drop from the devices crossed the whole channel. The two sides
+   were not mirror images: the outp strap of one load row sat 0.16 um from the pbias poly
+   ends (3.1 fF on s1p against 1.4 fF on s1n), the common-mode resistor chain gave s1n the
+   sense bar as a neighbour, and the pd drops ran 0.5 um from the s1p drop. The clock tone
+   came from the ph0 feed 4.2 um above stage 2's Cn plate, 0.39 fF onto s1n against 0.05 fF
+   onto s1p, which turns the phase edges into a differential tone.
+Fix
+   Three drawings, each checked by DRC, LVS and the nodecap bench at tt. First, both outputs
+   on the channel's top rows, the next stage's coupling capacitor raised to meet them, and
+   the p and n straps of switches, cascodes, clamps and loads on one shared strap row
+   (108.7 fF). Second, the same strap order in both load rows, the common-mode resistors
+   mirrored about their sense end, and no drop beside their output drops (103.0 fF, wiring
+   imbalance 6.9 down to 2.2 fF, 0.145 mV). Third, a vdd strip above each Cn at the same
+   distance as the hold plate below Cp, so the phase feed couples 0.034 and 0.050 fF onto
+   the two sides (103.0 fF, 0.0027 mV, rejection 40.09 dB). The node stays over its limit:
+   with every wiring capacitor removed the extracted devices give 41.7 fF, and stage 2's
+   coupling capacitor bottom plate adds about 10 fF, so the limit needs a change of the
+   circuit and stays open.
+Run
+   ``signoff run signoff/jamrel_filter.toml --only drc,lvs,pex`` and ``--only faults``, and
+   ``signoff sim signoff/jamrel_filter.toml nodecap --corner tt`` and ``filter --corner tt``
+   after each drawing (on Magic's unmerged extraction).

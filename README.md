@@ -165,7 +165,7 @@ On a fresh machine two commands do all the set-up and work:
     make test     # installs pytest if missing and runs the unit tests of the measurement code
 
 `make main` prints the decoded bits, the integrator margins and the filter's rejection; the
-chain takes about half an hour of one core. Other entries:
+chain takes about 20 minutes of one core. Other entries:
 
     make sim BENCH=noise CORNER=ss_cold               # one bench at one corner
     make sim CONFIG=signoff/jamrel_review.toml BENCH=clkgen
@@ -181,7 +181,7 @@ chain takes about half an hour of one core. Other entries:
 |---|---|
 | spice/ | one subcircuit a block, jamrel_filter.spice with both stages, and the top netlist jamrel.spice with the wire loads between blocks |
 | rtl/ | jamrel_ctrl.sv, its Yosys script and the writer of its SPICE netlist |
-| layout/ | jamrel_filter.py, which draws both filter stages with klayout.db, and plot.py for its picture |
+| layout/ | jamrel_filter.py, which draws both filter stages with klayout.db, plot.py for its picture, and merge_fingers.py, which merges the fingers of the filter's extraction for the benches |
 | benches/ | ngspice decks, their post scripts, the command bench nodecap, the co-simulation wrapper of ctrl and the shared measurement code |
 | signoff/ | jamrel.toml (the specification's rows, with the locked limits copy, and our rows on the chain), jamrel_filter.toml (the drawn filter, with its locked limits copy), jamrel_review.toml (our own rows from the design review), pending |
 | tests/ | unit tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
