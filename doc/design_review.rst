@@ -185,8 +185,9 @@ the output common mode and the detector under mismatch. Its review found the cas
        on 8 cores.
      - minor
      - The chain runs ctrl in Icarus, CI keeps what the specification's check needs and a
-       few seeds, and longer sweeps are make targets with recorded results.
-     - CI's own time and each bench's CPU time, in the README.
+       few seeds, and longer sweeps are make targets with recorded results. The benches
+       run the extracted filter with its fingers merged, with KLU.
+     - CI's own time (41 minutes on a clean clone) and each bench's time, in the README.
    * - C5
      - A bridge with a band between its two thresholds reports an unknown on every edge,
        which Icarus counts as an edge, so the hold would end early.
@@ -199,7 +200,8 @@ the output common mode and the detector under mismatch. Its review found the cas
      - minor
      - The filter bench also prints the 5.000 MHz output with no input, referred to the
        input.
-     - filter bench on the extracted filter (clock_tone).
+     - filter bench on the extracted filter (clock_tone). The first drawing missed it
+       (0.159 mV); the second, with the two sides mirrored, gives 0.0027 mV.
    * - C7
      - The noise budget's terms add to 29.9 nV/rtHz, not 27, and the first cut measured 36.
      - minor

@@ -564,13 +564,14 @@ Fix
    over mismatch runs on the filter bench. The chain at tt then took about 25 CPU minutes
    without bypass and 21 with it (margins 131.6 and 132.7 mV, integrator within 5 mV), the
    rejection bench 10 (38.902 dB, as before), the filter bench 3.8 (from 10.6, figures
-   equal to four digits) and the power bench 10.3 (58.72 uW, as before).
+   equal to four digits) and the power bench 10.3 (58.72 uW, as before). CI's whole run on a
+   clean clone then took 2,450 s.
 Run
    The cut, by hand with ngspice on the decks that signoff wrote (scratch, not kept); then
    ``signoff sim signoff/jamrel.toml chain --corner tt --samples 0`` with and without bypass,
    ``signoff sim signoff/jamrel.toml rejection --corner tt``, ``signoff sim
    signoff/jamrel.toml power --corner tt`` and ``signoff sim signoff/jamrel_filter.toml filter
-   --corner tt``.
+   --corner tt``; then ``.ci/run`` on a clean clone.
 
 Layout: output node capacitance and clock tone, second drawing
 ---------------------------------------------------------------

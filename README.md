@@ -27,60 +27,67 @@ by a header, and its outputs are clamped low while its reset is asserted.
 
 Both filter stages are drawn (layout/jamrel_filter.py) and pass DRC in KLayout's deck and in
 Magic and LVS in netgen. Every figure below that involves the filter comes from its extracted
-netlist (capacitance only); the other blocks are transistor schematics with estimated wire
+netlist (capacitance only, Magic's, with the fingers of each transistor merged by
+layout/merge_fingers.py); the other blocks are transistor schematics with estimated wire
 loads. In the chain bench the logic (jamrel_ctrl) runs as its synthesised gate netlist in
 Icarus through ngspice's d_cosim, and its outputs reach the analog side through kit buffers;
 the power and powerdown benches simulate its cells' transistors. Nothing comes from the
-real-number model, which is not built yet. Each figure is from one run of the bench named at
-each corner, one thread a run, fixed seed 1: either CI's `signoff run` on a clean clone or a
-`signoff sim` run. signoff calls a row of kind models "met on the schematic" whenever any block
-is a schematic, so its log says so for these rows too. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+real-number model, which is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+
+Unless the last column says otherwise, each figure is from CI's run of this tree on a clean
+clone (`.ci/run`, one run of each bench at each corner, one thread a run, fixed seeds). signoff
+calls a row of kind models "met on the schematic" whenever any block is a schematic, so its log
+says so for these rows too.
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| decode: wrong bits of 1011 at 2 mV peak, 37 degrees (0) | 0 | 0 | 0 | CI, `signoff run signoff/jamrel.toml` (chain bench) |
-| integrator margin, worst of the four decisions, mV | 131.6 (a 0 after a 1) | 75.9 (the first 1) | 123.9 (a 0 after a 1) | same runs |
-| decode at 82 degrees of carrier phase (own row, 0, tt) | 0 (margin 130.4 mV) | | | same run |
-| decode over three mismatch seeds (own row, 0, tt) | 0, 0, 0 (worst margins 48.9, 155.5, 146.3 mV) | | | same run |
-| enable edge to the first fall of dump, us (own row, 12.3 to 12.8) | 12.583 | 12.586 | 12.582 | same runs |
-| supply power while decoding, ctrl's cells left out, uW (not a row) | 66.2 | 47.4 | 97.2 | same runs |
-| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 38.9 | 40.3 | 35.9 | same CI run (rejection bench) |
-| power-down current, nA (at most 200, ff_hot) | | | 2.07 | same CI run (powerdown bench) |
-| comparator offset, sigma of 30 samples, mV (at most 5) | 1.69 to 1.82 over the corners | | | same CI run (comparator bench) |
-| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.7 | | | same CI run (power bench) |
-| rejection at the second filter output, jamrel_filter alone, dB (at least 30) | 39.7 | 41.9 | 36.9 | `signoff run signoff/jamrel_filter.toml` on a clean clone (filter bench) |
-| in-band gain of both stages, jamrel_filter alone, dB | 31.8 | 31.7 | 30.8 | same run |
-| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.159, unmet | 0.166, unmet | 0.154, unmet | same run |
-| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 118.4, unmet | 119.0, unmet | 118.8, unmet | same run (nodecap bench) |
-| DRC (KLayout deck and Magic), LVS (netgen), capacitance extraction of jamrel_filter | clean, matched, done | | | same run; area 0.0415 mm2 (370.2 by 112.0 um) |
-| common-mode loop phase margin, degrees (at least 45) | 67.7 | 49.8 | 67.1 | `signoff sim signoff/jamrel_review.toml cmfb --corner C --samples 0` |
-| servo phase margin, degrees (own row, at least 45) | 62.8 | 75.4 | 46.1 | `signoff sim signoff/jamrel_review.toml servo --corner C` |
-| stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.37 | 9.62, unmet | 4.20 | same runs |
-| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -95 to +56 | -121 to +47 | -82 to +60 | `signoff sim signoff/jamrel_review.toml cmfb --samples 30` (extreme seeds) |
-| input noise at 5 MHz, an estimate from .noise with ph0 held on, nV/rtHz (stretch, at most 30) | 37.1 | | | `signoff sim signoff/jamrel.toml noise --corner tt` |
-| bias start-up, us (at most 3) | 0.46 | | | `signoff sim signoff/jamrel.toml startup --corner tt` |
-| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | `signoff sim signoff/jamrel_review.toml detector_margin --samples 30` |
+| decode: wrong bits of 1011 at 2 mV peak, 37 degrees (0) | 0 | 0 | 0 | chain bench |
+| integrator margin, worst of the four decisions, mV | 134.5 (a 0 after a 1) | 90.0 (the 1 after the 0) | 132.8 (a 0 after a 1) | same runs |
+| decode at 82 degrees over three mismatch seeds (own row, 0, tt) | 0, 0, 0 (worst margins 135.1, 70.3, 119.9 mV) | | | chain bench |
+| enable edge to the first fall of dump, us (own row, 12.3 to 12.8) | 12.583 | 12.586 | 12.582 | chain bench |
+| supply power while decoding, ctrl's cells left out, uW (not a row) | 66.3 (58.1 to 70.2 over the three seeds) | 47.5 | 97.3 | chain bench |
+| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 39.3 | 42.4 | 36.2 | rejection bench |
+| power-down current, nA (at most 200, ff_hot) | | | 2.07 | powerdown bench |
+| comparator offset, sigma of 30 samples, mV (at most 5) | 1.69 to 1.82 over the corners | | | comparator bench |
+| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.8 | | | power bench |
+| common-mode loop phase margin, degrees (at least 45) | 65.9 | 47.9 | 65.3 | cmfb bench |
+| bias start-up, us (at most 3) | 0.46 | 0.92 | 0.33 | startup bench |
+| input noise at 5 MHz, an estimate from .noise with ph0 held on, nV/rtHz (stretch, at most 30) | 37.0 | | | noise bench |
+| rejection at the second filter output, jamrel_filter alone, dB (at least 30) | 40.1 | 42.3 | 37.3 | filter bench |
+| in-band gain of both stages, jamrel_filter alone, dB | 32.2 | 32.1 | 31.2 | same runs |
+| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.0027 | 0.0032 | 0.0027 | same runs |
+| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 103.0, unmet | 104.1, unmet | 103.0, unmet | nodecap bench |
+| DRC (KLayout deck and Magic), LVS (netgen), capacitance extraction of jamrel_filter | clean, matched, done | | | area 0.0419 mm2 (374.2 by 112.0 um) |
+| rejection of jamrel_filter over five mismatch seeds at ss_cold, dB (own row, at least 30) | | 41.0 to 42.9 | | filter bench |
+| servo phase margin, degrees (own row, at least 45) | 62.5 | 74.6 | 46.0 | servo bench |
+| stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.39 | 9.66, unmet | 4.21 | same runs |
+| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench; ss_cold and ff_hot from `signoff sim signoff/jamrel_review.toml cmfb --corner C --samples 30` |
+| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench; ss_cold and ff_hot from `signoff sim signoff/jamrel_review.toml detector_margin --corner C --samples 30` |
 
 The rows not listed here (the clock generator's and the stage's own rows, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
 The stage bench reads single stages on their schematic, which no longer carries wire loads,
 so its gains are a little high; the filter bench gives the extracted gain.
 
-The common-mode loop loses margin once drawn: on the schematic filter (no wire loads) the cmfb
-bench gives 86.7, 65.2 and 87.4 degrees at tt, ss_cold and ff_hot, against 67.7, 49.8 and 67.1
-extracted (`signoff sim signoff/jamrel_review.toml cmfb --samples 0`, with and without
-`--schematic`).
+The second drawing of the filter cut the wiring on the stage-1 outputs and made the two sides
+mirror images, which took the clock tone from 0.159 to 0.0027 mV and the output node from
+118.4 to 103.0 fF at tt (Design failures, "Layout: output node capacitance and clock tone,
+second drawing"). The node's limit needs a change of the circuit and stays open. The chain's
+integrator at the first 1 rose from 222 to 294 mV at tt between the two drawings; we take it
+to be the smaller detuning, which was not traced.
 
-The servo's margin under mismatch and at corners outside the locked three is weaker than the
-table shows: see the open list, signoff/pending, which CI prints.
+The loops are weaker under mismatch and at corners outside the locked three than the table
+shows: over 30 seeds at ss_cold the fast common-mode loop keeps only 13.8 degrees in its worst
+seed, and the servo's margin and the switches' resistance miss at some crossed corners. See
+the open list, signoff/pending, which CI prints.
 
 ### Crossed corners
 
 `make crossed` runs each block's short benches once at the corners that the locked three
 leave out, with the rows of both configurations that are not tied to a corner or to samples.
-Its run on this machine (extracted filter) met every row at tt with resistors and capacitors
-high, and missed these:
+Its run on this machine (on the first drawing of the filter; not repeated on the second) met
+every row at tt with resistors and capacitors high, and missed these:
 
 | Corner | Missed rows |
 |---|---|
@@ -95,49 +102,44 @@ which no longer carries wire loads; the extracted figure is the nodecap row abov
 ### Records too long for CI
 
 `make decode-mismatch` runs the chain over five mismatch seeds at each corner (15 runs of about
-half an hour each). It has not been run yet; CI runs three seeds at tt (row decode_mismatch).
+20 minutes each). It has not been run yet; CI runs three seeds at tt, at 82 degrees of carrier
+phase (row decode_mismatch).
 
 ### CPU time
 
-One run of each bench on this machine, one thread, from the process's CPU time or, where
-noted, from the time stamps of its deck and log:
-
-| Bench | CPU time |
+| Bench | Time of one run |
 |---|---|
-| chain | 39 to 41 min on the extracted filter (CI, 7 runs); 24 min on the schematic filter |
-| rejection | 22 to 25 min on the extracted filter (CI); 6.5 min on the schematic |
-| power | 20 min |
-| filter | 10 min (13 to 14 with the detector cell as its load) |
-| powerdown | 3.1 min |
-| clkgen | 2.9 min |
-| stage | 2.7 min |
-| detector | 51 s |
-| startup | 24 s |
-| nodecap | under 20 s |
-| detector_margin | 12 to 14 s a sample (90 samples in all) |
-| comparator | 11 s a sample (90 samples in all) |
-| cmfb, servo, noise | a few seconds each |
+| chain | 21 to 25 min in CI; 21 min at tt with one other run beside it |
+| rejection | 14.5 to 15.5 min in CI; 10 min at tt alone |
+| power | 12.9 min in CI; 10.3 min alone |
+| filter | 3.8 min at tt alone |
+| powerdown | 2.5 min in CI |
+| clkgen | 2.9 min alone (before KLU) |
+| stage | 2.7 min alone (before KLU) |
+| detector | 51 s alone (before KLU) |
+| startup | 36 to 42 s in CI |
+| nodecap | about 25 s in CI |
+| comparator | 12 to 24 s a sample in CI (90 samples in all) |
+| detector_margin | 12 s a sample (30 samples at each corner) |
+| cmfb | 3 s a sample (30 samples at each corner, and the nominal runs) |
+| servo, noise | a few seconds each |
 
-The chain and power figures are the process's CPU time sampled every 20 s during CI's run;
-the others are from earlier runs at tt on the same netlists, the filter, stage, clkgen and
-servo runs from the process's CPU time and the rest from the time stamps of deck and log.
+"In CI" is the time from a run's deck to its log in CI's run, with eight runs of the macro's
+configuration on the eight cores, so it is close to the run's CPU time. The runs of the other
+two configurations ran at a lower priority beside them, so their times in CI are not CPU times;
+theirs come from `signoff sim` runs at tt on this machine, with at most four runs at once.
+Eight copies of a cut of the chain run at once took 1.3 times the CPU of two.
 
-CI's whole run on a clean clone of this tree took 5,497 s (92 minutes) and 540 CPU minutes on
-8 cores, against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap is
-120). The chain's seven runs take about 290 CPU minutes and the rejection bench's eight about
-185, so no ordering brings CI under about 70 minutes on 8 cores. The extracted filter holds each
-finger and resistor bar as a device of its own, which nearly doubled the chain's and the
-rejection bench's time against the schematic. This stays open.
-
-In that run the macro's configuration ended SIGNOFF OPEN, and the other two failed. The filter
-bench listed the detector, a cell with no layout, as its load, which voids its rows in a
-configuration of kind analog, and several benches of both configurations ran past their run
-limits at the lower priority while the chain held every core (clkgen and stage at 20 minutes,
-rejection over seeds at 45, filter at 45). The rows that did run in jamrel_review.toml were met
-but for servo_settling_stage2, which is on the open list. The detector's input network is now
-part of the filter bench, and every bench of the two lower-priority configurations has a
-100-minute limit. `signoff run signoff/jamrel_filter.toml` was rerun on a clean clone after the
-fix and ended SIGNOFF OPEN; the whole of CI was not run again.
+CI's whole run on a clean clone with an empty HOME took 2,450 s (41 minutes) on 8 cores,
+against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap is 120). It
+was 5,497 s before the fingers of the extracted filter were merged, KLU was set, device bypass
+was set in the chain and filter benches and the chain's mismatch seeds moved to the second
+carrier phase (Design failures, "CI: 92 minutes on 8 cores"). The macro's configuration set
+the time: its six chain runs took 21 to 25 minutes each, and the three mismatch seeds started
+only when the power and rejection runs had ended, about 18 minutes in. After that run the
+30-seed rows of the detector and the common-mode error were extended from tt to all three
+corners (120 more short runs at the lower priority, about 16 CPU minutes), which CI has not
+run yet.
 
 ## Ports
 
