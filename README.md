@@ -62,8 +62,8 @@ says so for these rows too.
 | rejection of jamrel_filter over five mismatch seeds at ss_cold, dB (own row, at least 30) | | 41.0 to 42.9 | | filter bench |
 | servo phase margin, degrees (own row, at least 45) | 62.5 | 74.6 | 46.0 | servo bench |
 | stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.39 | 9.66, unmet | 4.21 | same runs |
-| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench; ss_cold and ff_hot from `signoff sim signoff/jamrel_review.toml cmfb --corner C --samples 30` |
-| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench; ss_cold and ff_hot from `signoff sim signoff/jamrel_review.toml detector_margin --corner C --samples 30` |
+| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench; ss_cold and ff_hot from `signoff run signoff/jamrel_review.toml` on a clean clone after CI's run |
+| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench; ss_cold and ff_hot from the same run of jamrel_review.toml |
 
 The rows not listed here (the clock generator's and the stage's own rows, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
@@ -138,8 +138,9 @@ carrier phase (Design failures, "CI: 92 minutes on 8 cores"). The macro's config
 the time: its six chain runs took 21 to 25 minutes each, and the three mismatch seeds started
 only when the power and rejection runs had ended, about 18 minutes in. After that run the
 30-seed rows of the detector and the common-mode error were extended from tt to all three
-corners (120 more short runs at the lower priority, about 16 CPU minutes), which CI has not
-run yet.
+corners (120 more short runs at the lower priority, about 16 CPU minutes). The whole of CI has
+not run them yet; `signoff run signoff/jamrel_review.toml -j 8` alone on a clean clone took
+8 minutes and 63 CPU minutes and ended SIGNOFF OPEN.
 
 ## Ports
 
