@@ -8,9 +8,8 @@ writes the same circuit with:
 - the fingers of one transistor (same model, W, L, gate, bulk and the same two channel
   nets, in either orientation) as one instance with m and mult set to their count, and
   with the mean of their junction areas and perimeters, taken in one orientation;
-- dummies dropped: a transistor whose drain, source and gate are one net or whose drain
-  and source are one net and whose gate is on a supply rail, and a MIM capacitor whose two
-  plates are one net; none of these carries a current or adds a charge to a signal net;
+- dummies dropped: a transistor whose four terminals are one net, and a MIM capacitor whose
+  two plates are one net; neither carries a current or adds a charge to any other net;
 - every other line kept as it is: resistors, MIM capacitors and every parasitic capacitor.
 
 The kit's mismatch model scales each device's sigma by 1/sqrt(mult), which is what N
@@ -21,7 +20,6 @@ independent fingers in parallel give.
 
 import sys
 
-RAILS = ("vss", "vdd")
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
@@ -89,7 +87,7 @@ def merge(text):
             if "m" in params or "mult" in params or "nf" in params:
                 raise MergeError(f"a transistor already multiplied: {line}")
             drain, gate, source, bulk = nodes
-            if drain == source and (gate == drain or gate in RAILS):
+            if drain == gate == source == bulk:
                 dropped += 1
                 continue
             junction = {key: float(params[key]) for key in JUNCTION}

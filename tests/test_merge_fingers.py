@@ -31,8 +31,8 @@ def devices(text):
 def test_fingers_in_both_orientations_become_one():
     out = devices(merge_fingers.merge(NETLIST))
     fets = [line for line in out if N in line]
-    # X0 and X1 merge (X1 reversed), X2 differs in L, X5 is a gate capacitor and stays
-    assert len(fets) == 3
+    # X0 and X1 merge (X1 reversed), X2 differs in L, X4 and X5 load net a and stay
+    assert len(fets) == 4
     pair = [line for line in fets if "l=0.35" in line and "m=2" in line]
     assert len(pair) == 1
     fields = pair[0].split()
@@ -51,7 +51,8 @@ def test_fingers_in_both_orientations_become_one():
 def test_dummies_dropped_and_the_rest_kept():
     out = devices(merge_fingers.merge(NETLIST))
     assert not any(line.split()[1:5] == ["vss"] * 4 for line in out)
-    assert not any(line.split()[1:4] == ["a", "vdd", "a"] for line in out)
+    # a shorted device on a signal net still loads it, so it stays
+    assert any(line.split()[1:4] == ["a", "vdd", "a"] for line in out)
     assert not any(line.split()[1:3] == ["vss", "vss"] for line in out)
     assert "X7 a b sky130_fd_pr__cap_mim_m3_1 l=3 w=6" in out
     assert "X8 a b vss sky130_fd_pr__res_high_po_0p35 l=45" in out
