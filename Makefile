@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl layout extract plot-layout test main chain filter sim signoff decode-mismatch crossed clean
+.PHONY: all build ctrl flow layout extract plot-layout test main chain filter sim signoff decode-mismatch crossed clean
 
 all: build
 
@@ -32,6 +32,10 @@ build/ctrl/jamrel_ctrl.spice: build/ctrl/jamrel_ctrl.json rtl/ctrl_spice.py
 build/ctrl/jamrel_ctrl.vvp: benches/chain_ctrl.v build/ctrl/jamrel_ctrl.json
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s jamrel_ctrl_cosim -o $@ \
 		benches/chain_ctrl.v build/ctrl/jamrel_ctrl.v $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+
+# ctrl through the stock OpenROAD flow, as signoff's flow bench runs it (not part of build)
+flow: ctrl
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/run.py
 
 # drawn filter: both stages, built by klayout.db
 layout: build/layout/jamrel_filter.gds
