@@ -47,8 +47,14 @@ def write_params(folder, params, squarer, corner):
 
 def characterise_blocks(folder, header, netlist, vdd):
     """Every block run, and the parameters they give."""
-    characterise.ngspice(folder, "filter_ac", characterise.filter_ac_deck(header, netlist, vdd))
-    params = characterise.filter_params(folder)
+    # stage 2's load differs while the detector dumps, so each state has its own node values
+    for state in characterise.STATES:
+        characterise.ngspice(folder, f"filter_ac_{state}", characterise.filter_ac_deck(header, netlist, vdd, state))
+    params = characterise.filter_params(folder, "integrating")
+    dumping = characterise.filter_params(folder, "dump")
+    for stage in (1, 2):
+        for name in ("ROUT", "CP"):
+            params[f"STAGE{stage}_{name}_DUMP"] = dumping[f"STAGE{stage}_{name}"]
 
     characterise.ngspice(folder, "clkgen", characterise.clkgen_deck(header, netlist, vdd))
     clock, gap_range = characterise.clkgen_params(folder, vdd)
@@ -66,7 +72,7 @@ def characterise_blocks(folder, header, netlist, vdd):
     params["COMPARATOR_OFFSET"] = characterise.comparator_offset(folder, vdd)
 
     squarer = {"table": table, "INTEGRATOR_C": capacitance}
-    extra = {"gap_min_ns": gap_range[0], "gap_max_ns": gap_range[1], "coupling_low": low,
+    extra = {"stage2_gm_dump": dumping["STAGE2_GM"], "gap_min_ns": gap_range[0], "gap_max_ns": gap_range[1], "coupling_low": low,
              "coupling_up": up, "squarer_zero_na": zero * 1e9, "squarer_full_na": max(table[2]) * 1e9}
     return params, squarer, extra
 
@@ -131,15 +137,15 @@ def main(folder, agreement_corners):
 
     executable = compile_model(folder, folder)
 
-    # in-band gain, the model against the extracted filter
+    # in-band gain, the model against the extracted filter, the detector dumping in both
     # The extracted filter's 60 us transient is the bench's longest run, so it is made only at
     # the corners where the agreement is held.
-    tone = run_model(folder, executable, "model_tone.dat", tone=1, enable_us=0.5, phase=37.24,
+    tone = run_model(folder, executable, "model_tone.dat", tone=1, hold=1, enable_us=0.5, phase=37.24,
                      stop_us=60.5, record_from_us=9, record_step_ns=1)
     model_gain = tone_gain_db(tone)
     print(f"model_gain_db = {model_gain:.3f}")
     if corner in agreement_corners:
-        characterise.ngspice(folder, "filter_gain", characterise.gain_deck(header, netlist, vdd))
+        characterise.ngspice(folder, "filter_gain", characterise.gain_deck(header, netlist, vdd, params["CLOCK_GAP_NS"]))
         table = measure.read_table(folder / "filter_gain.dat", ["time", "out"])
         amplitude = measure.tone_amplitude(table["time"], table["out"], characterise.CARRIER, *TONE_WINDOW)
         extracted_gain = 20 * math.log10(amplitude / INPUT_PEAK)

@@ -156,6 +156,18 @@ cs2n outn 0 4f
 xdetector vdd 0 pd outp outn ibd ithr vdump vdd vint jamrel_detector
 """
 
+# While the detector integrates, its gates float on their coupling capacitors and the 1 MOhm
+# restore paths no longer load stage 2. For an AC run the switches are opened and each gate
+# keeps its restored DC level through a 1 kH inductor, which is open at the carrier.
+INTEGRATING = FILTER.replace("ibd ithr vdump vdd vint", "ibd ithr vdump 0 vint") + """lgate_low_p xdetector.gate_low_p xdetector.level1 1k
+lgate_low_n xdetector.gate_low_n xdetector.level1 1k
+lgate_up_p xdetector.gate_up_p ibd 1k
+lgate_up_n xdetector.gate_up_n ibd 1k
+"""
+
+# detector states of the stage-2 load
+STATES = ("dump", "integrating")
+
 
 def _biased(vdd, vdump="vdump"):
     """Supply, pd low and the bias cell."""
@@ -176,39 +188,40 @@ xclkgen vdd 0 pd clk ph0 ph1 ph2 ph3 clk_logic rst_logic jamrel_clkgen
 {phases}"""
 
 
-def filter_ac_deck(header, netlist, vdd):
+def filter_ac_deck(header, netlist, vdd, state):
     """The extracted filter, its phases held at DC, from the bias cell and loaded by the
-    detector during dump: gains from the source, and each output's impedance with every path
-    open and with each path closed in turn."""
+    detector in one of its states: gains from the source, and each output's impedance with
+    every path open and with each path closed in turn."""
+    load = {"dump": FILTER, "integrating": INTEGRATING}[state]
     phases = "".join(f"vph{k} ph{k} 0 dc 0\ncph{k} ph{k} 0 13f\n" for k in range(4))
     quantities = "let h1 = (v(xfilter.s1p) - v(xfilter.s1n))\nlet h2 = (v(outp) - v(outn))\n"
     out = []
     out.append(_head(header, netlist, "model: filter impedances with the mixer held"))
     out.append(_biased(vdd) + f"""{phases}vsrcp srcp 0 dc {INPUT_CM} ac 0.5
 vsrcn srcn 0 dc {INPUT_CM} ac 0.5 180
-{FILTER}iinj1 xfilter.s1n xfilter.s1p dc 0 ac 0
+{load}iinj1 xfilter.s1n xfilter.s1p dc 0 ac 0
 iinj2 outn outp dc 0 ac 0
 """)
     out.append(CONTROL_HEAD)
 
     def run(name, vector):
-        return f"{AC}\nlet z = {vector}\n{complex_columns(name, ['z'])}destroy all\n"
+        return f"{AC}\nlet z = {vector}\n{complex_columns(f'{state}_{name}', ['z'])}destroy all\n"
 
     # gains with every path open
-    out.append(f"{AC}\n{quantities}{complex_columns('gain', ['h1', 'h2'])}destroy all\n")
+    out.append(f"{AC}\n{quantities}{complex_columns(f'{state}_gain', ['h1', 'h2'])}destroy all\n")
     out.append("alter vsrcp acmag=0\nalter vsrcn acmag=0\n")
 
     # output impedances, paths open and then one at a time
-    for state in ["open"] + [f"ph{k}" for k in range(4)]:
-        if state != "open":
-            out.append(f"alter vph{state[2]} dc={vdd}\n")
+    for path in ["open"] + [f"ph{k}" for k in range(4)]:
+        if path != "open":
+            out.append(f"alter vph{path[2]} dc={vdd}\n")
         out.append("alter iinj1 acmag=1\n")
-        out.append(run(f"z1_{state}", "v(xfilter.s1p) - v(xfilter.s1n)"))
+        out.append(run(f"z1_{path}", "v(xfilter.s1p) - v(xfilter.s1n)"))
         out.append("alter iinj1 acmag=0\nalter iinj2 acmag=1\n")
-        out.append(run(f"z2_{state}", "v(outp) - v(outn)"))
+        out.append(run(f"z2_{path}", "v(outp) - v(outn)"))
         out.append("alter iinj2 acmag=0\n")
-        if state != "open":
-            out.append(f"alter vph{state[2]} dc=0\n")
+        if path != "open":
+            out.append(f"alter vph{path[2]} dc=0\n")
     out.append(".endc\n.end\n")
     return "".join(out)
 
@@ -295,13 +308,24 @@ wrdata comparator.dat v(q) v(ramp)
 """
 
 
-def gain_deck(header, netlist, vdd, frequency=CARRIER):
-    """The extracted filter clocked by the clock generator, a tone at 2 mV peak from the
-    source, loaded by the detector during dump."""
-    return _head(header, netlist, "model: in-band gain of the extracted filter") + _clocked(vdd, 0.5) + f"""bsrcp srcp 0 v = {INPUT_CM} + 1m * sin(2 * pi * {frequency:.9g} * time + 0.65)
+def gain_deck(header, netlist, vdd, gap_ns, frequency=CARRIER):
+    """The extracted filter, a tone at 2 mV peak from the source, loaded by the detector during
+    dump. The phases are pulses through 1 kOhm, each rising gap_ns after its quarter-period edge
+    (mid-edge) and falling at the next, as the model's clock generator makes them from a 50%
+    clock, so that the model and the filter see the same phases."""
+    rise = gap_ns - 0.5
+    width = 50.0 - gap_ns - 1.0
+    phases = "".join(f"vph{k} phs{k} 0 pulse(0 {vdd} {50 * k + rise:.4f}n 1n 1n {width:.4f}n 200n)\n"
+                     f"rph{k} phs{k} ph{k} 1k\ncph{k} ph{k} 0 13f\n" for k in range(4))
+    return _head(header, netlist, "model: in-band gain of the extracted filter") + f"""vdd vdd 0 {vdd}
+vpd pdsrc 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+rpd pdsrc pd 1k
+xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
+{phases}bsrcp srcp 0 v = {INPUT_CM} + 1m * sin(2 * pi * {frequency:.9g} * time + 0.65)
 bsrcn srcn 0 v = {INPUT_CM} - 1m * sin(2 * pi * {frequency:.9g} * time + 0.65)
 {FILTER}{CONTROL_HEAD}save v(outp) v(outn)
-option reltol=1e-3 bypass=1
+* Device bypass is left off: with KLU it moved this gain by 0.56 dB at tt.
+option reltol=1e-3
 tran 1n 60.5u 9u 5n
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
@@ -326,15 +350,15 @@ def ngspice(folder, name, deck):
     return log
 
 
-def filter_params(folder):
-    """Stage parameters from filter_ac_deck's tables."""
-    gains, frequency = read_complex(folder / "gain.dat", ["h1", "h2"])
+def filter_params(folder, state):
+    """Stage parameters from filter_ac_deck's tables of one detector state."""
+    gains, frequency = read_complex(folder / f"{state}_gain.dat", ["h1", "h2"])
     frequency = float(frequency[0])
     impedance = {}
     for stage in (1, 2):
-        for state in ["open"] + [f"ph{k}" for k in range(4)]:
-            values, _ = read_complex(folder / f"z{stage}_{state}.dat", ["z"])
-            impedance[stage, state] = complex(values["z"][0])
+        for path in ["open"] + [f"ph{k}" for k in range(4)]:
+            values, _ = read_complex(folder / f"{state}_z{stage}_{path}.dat", ["z"])
+            impedance[stage, path] = complex(values["z"][0])
 
     params = {}
     for stage in (1, 2):

@@ -1,15 +1,18 @@
 `timescale 1ns/1ps
 // jamrel_stage_model: one N-path filter stage, differential quantities
 
-// The amplifier is a transconductance gm into rout and cp on the output node. Path k is a
+// The amplifier is a transconductance gm into rout and cp on the output node. Stage 2's node
+// is loaded more while the detector dumps (its gate restore paths), so each has a second pair. Path k is a
 // floating capacitor cn[k] behind the series resistance of its two switches, rsw[k], and is
 // connected while ph[k] is high. Each time step solves the node and the connected path by
 // backward Euler, because rsw times cp is well under a step while the band-pass settles over
 // microseconds.
 module jamrel_stage_model #(
     parameter real GM = 0.0,     // S, source or previous output to short-circuit current
-    parameter real ROUT = 0.0,   // Ohm, at the carrier
-    parameter real CP = 0.0,     // F, everything on the output besides the mixer
+    parameter real ROUT = 0.0,       // Ohm, at the carrier, while the detector integrates
+    parameter real CP = 0.0,         // F, everything on the output besides the mixer
+    parameter real ROUT_DUMP = 0.0,  // the same while the detector dumps
+    parameter real CP_DUMP = 0.0,
     parameter real RSW0 = 0.0, parameter real RSW1 = 0.0,
     parameter real RSW2 = 0.0, parameter real RSW3 = 0.0,  // Ohm, both switches of a path
     parameter real CN0 = 0.0, parameter real CN1 = 0.0,
@@ -18,6 +21,7 @@ module jamrel_stage_model #(
     input  logic       tick,
     input  real        step_s,
     input  logic       enable,
+    input  logic       dumping,
     input  logic [3:0] ph,
     input  real        vin,
     output real        vout
@@ -39,8 +43,11 @@ module jamrel_stage_model #(
 
     // node and connected path by backward Euler
     always @(posedge tick) begin : update
-        real current, a11, a12, a21, a22, b1, b2, det, g;
+        real current, a11, a12, a21, a22, b1, b2, det, g, rout, cp;
         integer on;
+
+        rout = dumping ? ROUT_DUMP : ROUT;
+        cp = dumping ? CP_DUMP : CP;
 
         current = enable ? -GM * vin : 0.0;
         // the phases never overlap, so at most one path is connected
@@ -48,14 +55,14 @@ module jamrel_stage_model #(
         for (k = 0; k < 4; k = k + 1) if (ph[k]) on = k;
 
         if (on < 0) begin
-            v = (CP / step_s * v + current) / (CP / step_s + 1.0 / ROUT);
+            v = (cp / step_s * v + current) / (cp / step_s + 1.0 / rout);
         end else begin
             g = 1.0 / rsw[on];
-            a11 = CP / step_s + 1.0 / ROUT + g;
+            a11 = cp / step_s + 1.0 / rout + g;
             a12 = -g;
             a21 = -g;
             a22 = cn[on] / step_s + g;
-            b1 = CP / step_s * v + current;
+            b1 = cp / step_s * v + current;
             b2 = cn[on] / step_s * vpath[on];
             det = a11 * a22 - a12 * a21;
             v = (b1 * a22 - a12 * b2) / det;

@@ -58,7 +58,8 @@ def tone_case(arguments):
 def extracted_case(arguments):
     folder, run, frequency = arguments
     name = f"extracted_{frequency / 1e6:.2f}"
-    deck = characterise.gain_deck(run / "header.spice", run / "cells.spice", supply(run / "header.spice"), frequency)
+    deck = characterise.gain_deck(run / "header.spice", run / "cells.spice", supply(run / "header.spice"),
+                                  clock_gap(run / "jamrel_model_params.svh"), frequency)
     characterise.ngspice(folder, name, deck.replace("filter_gain.dat", f"{name}.dat"))
     table = measure.read_table(folder / f"{name}.dat", ["time", "out"])
     amplitude = measure.tone_amplitude(table["time"], table["out"], frequency, *bench.TONE_WINDOW)
@@ -71,6 +72,14 @@ def supply(header):
         if line.replace(" ", "").startswith(".paramvdd="):
             return float(line.split("=", 1)[1])
     raise MeasureError(f"{header} sets no vdd")
+
+
+def clock_gap(params):
+    """The non-overlap gap that the model was given, ns."""
+    for line in params.read_text().splitlines():
+        if "CLOCK_GAP_NS" in line:
+            return float(line.split("=")[1].strip(" ;"))
+    raise MeasureError(f"{params} has no CLOCK_GAP_NS")
 
 
 def write(path, header, rows):

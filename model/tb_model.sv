@@ -16,6 +16,7 @@ module tb_model;
     string pattern = "1011";
     string record = "model.dat";
     integer tone = 0;
+    integer hold = 0;
 
     logic clk = 1'b0, bitclk = 1'b0, pd = 1'b1;
     real vin = 0.0;
@@ -43,6 +44,10 @@ module tb_model;
         void'($value$plusargs("pattern=%s", pattern));
         void'($value$plusargs("record=%s", record));
         void'($value$plusargs("tone=%d", tone));
+        void'($value$plusargs("hold=%d", hold));
+
+        // the detector held in dump throughout, as in the extracted filter's gain run
+        if (hold) force dut.dump = 1'b1;
     end
 
     // 10 MHz clock, its first rise 25 ns before the enable edge as in the chain bench
