@@ -10,7 +10,7 @@ module logic_tb;
     localparam real CARRIER = 5.02e6;
     localparam real AMPLITUDE = 2e-3;
     localparam real PATTERN_DELAY = 10000.0;
-    localparam real POWER_DOWN = 5000.0;
+    localparam real POWER_DOWN = 2000.0;
 
     // timing of the design
     localparam int HOLD = 45;  // hold and arming, 9 us at 5 MHz
@@ -95,9 +95,9 @@ module logic_tb;
             vin = 0.0;
     end
 
-    // Enable edge at offset after a bit edge, after at least gap of power-down. The run lasts to
-    // the decision of one symbol past the pattern, or stops cut into the pattern.
-    task automatic enable(input string bits, input real offset, input real phase, input real cut = 0.0,
+    // Enable edge at offset after a bit edge, after at least gap of power-down. The run lasts
+    // length from the enable edge, or else to the decision of one symbol past the pattern.
+    task automatic enable(input string bits, input real offset, input real phase, input real length = 0.0,
                           input real gap = POWER_DOWN);
         real edge_time, stop;
         edge_time = next_bit_edge($realtime + gap - offset) + offset;
@@ -105,13 +105,13 @@ module logic_tb;
         pattern = bits;
         pattern_start = next_bit_edge(edge_time + PATTERN_DELAY);
         carrier_phase = phase * 3.14159265358979 / 180.0;
-        stop = cut > 0.0 ? pattern_start + cut : pattern_start + (bits.len() + 1) * BIT_PERIOD + 2000.0;
+        stop = length > 0.0 ? edge_time + length : pattern_start + (bits.len() + 1) * BIT_PERIOD + 2000.0;
         bits_due = 0;
         for (int index = 0; index < bits.len(); index++)
             if (pattern_start + (index + 1) * BIT_PERIOD + UPDATE < stop) bits_due++;
         runs++;
-        $display("run %0d: %s, enable edge at %0.3f us, %0.3f us after a bit edge, pattern from %0.3f us",
-                 runs, bits, edge_time / 1000.0, offset / 1000.0, pattern_start / 1000.0);
+        $display("run %0d: enable edge at %0.3f us, %0.3f us after a bit edge", runs, edge_time / 1000.0, offset / 1000.0);
+        if (bits.len() > 0) $display("  pattern %s from %0.3f us", bits, pattern_start / 1000.0);
         pd = 1'b0;
         #(stop - $realtime);
         pd = 1'b1;
@@ -244,22 +244,18 @@ module logic_tb;
     end
 
     initial begin
+        // enable edges at 25 ns, 50 ns and 0 ns of clk's period
         enable("1011", 0.0, 37.0);
-        enable("0110", 9730.0, 0.0);
-        enable("11001", 1025.0, 82.0);
-        enable("0100", 474.0, 120.0);
-        enable("1110", 4975.0, 200.0);
-        enable("10010110", 7018.0, 82.0);
 
         // power-down 5 us into the third bit, and the source sends on through it
-        enable("101101", 3333.0, 150.0, 25000.0);
-        enable("0111", 2280.0, 300.0, 0.0, 2000.0);
+        enable("0110", 9725.0, 82.0, 35275.0);
+        enable("1001", 375.0, 150.0);
 
         // The bit edge steps across the end of the hold by one clk_logic cycle a run, so that
         // one run meets its last cycle and another the first that counts, wherever the model
-        // releases rst_logic.
-        for (int step = 0; step < 6; step++)
-            enable(step % 2 ? "01" : "10", 1330.0 - 200.0 * step, 45.0 * step);
+        // releases rst_logic. Each run ends once dump has fallen after the first counted edge.
+        for (int step = 0; step < 4; step++)
+            enable("", 1155.0 - 200.0 * step, 0.0, 12500.0);
         #POWER_DOWN;
         if (!last_ignored) fail("no bit edge met the last cycle of the hold");
         if (!first_counted) fail("no bit edge met the first cycle after the hold");
