@@ -116,6 +116,7 @@ phase (row decode_mismatch).
 | powerdown | 2.5 min in CI |
 | clkgen | 2.9 min alone (before KLU) |
 | stage | 2.7 min alone (before KLU) |
+| logic | 59 s alone in Icarus, nearly all of it the model's 0.25 ns step |
 | detector | 51 s alone (before KLU) |
 | startup | 36 to 42 s in CI |
 | nodecap | about 25 s in CI |
