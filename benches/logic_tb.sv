@@ -244,11 +244,14 @@ module logic_tb;
     end
 
     initial begin
-        // enable edges at 25 ns, 50 ns and 0 ns of clk's period
+        // the enable edge on a bit edge, then on a fall and on a rise of clk
         enable("1011", 0.0, 37.0);
 
         // power-down 5 us into the third bit, and the source sends on through it
         enable("0110", 9725.0, 82.0, 35275.0);
+
+        // The first counted edge comes 9.6 us after the enable edge, ahead of the pattern, so
+        // the first valid decision is of an empty symbol.
         enable("1001", 375.0, 150.0);
 
         // The bit edge steps across the end of the hold by one clk_logic cycle a run, so that
