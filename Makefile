@@ -83,7 +83,7 @@ CONFIG ?= signoff/jamrel.toml
 decode-mismatch: build
 	mkdir -p build/records
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/jamrel.toml chain --corner $$corner --samples 5 -j 5 \
+		signoff sim signoff/jamrel_mismatch.toml chain --corner $$corner --samples 5 -j 5 \
 			--out build/records/decode_mismatch_$$corner | tee build/records/decode_mismatch_$$corner.txt; \
 	done
 

@@ -602,3 +602,47 @@ Run
    ``signoff run signoff/jamrel_filter.toml --only drc,lvs,pex`` and ``--only faults``, and
    ``signoff sim signoff/jamrel_filter.toml nodecap --corner tt`` and ``filter --corner tt``
    after each drawing (on Magic's unmerged extraction).
+
+Model: the integrator's 1s at half the chain's
+----------------------------------------------
+Symptom
+   The model's first cut decoded the chain bench's 1011 at tt, but its integrator ended the
+   1s at 148, 129 and 153 mV, where the chain (transistors, extracted filter) ends them at
+   294, 220 and 263 mV. Its 0 (146 mV below vdump) was close to the chain's 135.
+Cause
+   The model took stage 2's output resistance from an AC run with the detector dumping. The
+   detector's four gate-restore paths (1 MOhm each, seen through the 0.5 pF couplers) load
+   stage 2 only while dump is high: 279 kOhm differential against 368 kOhm while it
+   integrates, about 2.4 dB of gain. A steady staircase into the detector alone moved its
+   integrator within 3 nA of what the model's squarer table gives, which ruled out the
+   squarer.
+Fix
+   The filter's AC runs are made in both detector states (while integrating, the restore
+   switches are open and each gate keeps its DC level through a 1 kH inductor), and the
+   model's stages switch between the two sets of node values with dump. The model's 1s then
+   end at 283, 236 and 284 mV and its 0 at 145 mV.
+Run
+   ``signoff sim signoff/jamrel.toml model --corner tt`` (margins 147.9, 145.9, 129.5 and
+   152.9 mV before, 283.2, 144.8, 236.0 and 283.5 after), beside ``signoff sim
+   signoff/jamrel.toml chain --corner tt --samples 0``; the staircase check by hand with
+   ngspice on the model bench's netlists (scratch, not kept).
+
+Model bench: device bypass moved the extracted gain
+---------------------------------------------------
+Symptom
+   The extracted filter's in-band gain at tt, with the clock generator making the phases,
+   read 30.475 dB in the model bench and 31.035 dB in the same deck run outside it.
+Cause
+   The bench's run had KLU from the configuration and device bypass from the deck. With
+   bypass off the same deck gave 31.038 dB at reltol 1e-3 and 31.042 dB at 1e-4, both with
+   KLU, so bypass together with KLU took 0.56 dB off this run.
+Fix
+   The gain run sets no bypass. It also drives the phases from pulses at the clock
+   generator's measured gap (the model's clock generator makes the same phases from a 50%
+   clock), which keeps its cost near the filter bench's: 30.995 dB, 0.097 dB from the model.
+   The chain bench's integrator moved by 1 to 5 mV with bypass and the filter bench's
+   figures not at all when bypass was set (Design failures, "CI: 92 minutes on 8 cores"), so
+   those benches keep it.
+Run
+   ``signoff sim signoff/jamrel.toml model --corner tt``; the three variants of its gain deck
+   by hand with ngspice on the bench's netlists (scratch, not kept).

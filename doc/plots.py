@@ -67,7 +67,7 @@ def decode():
         axes[1].axvline(edge * 1e6, color="grey", linewidth=0.6, linestyle=":")
     axes[1].set_ylabel("vint - vdump (mV)")
     axes[2].plot(time, table["v(dout)"], label="dout")
-    axes[2].plot(time, table["v(valid)"] + 0.05, label="valid", linestyle="--")
+    axes[2].plot(time, table["v(valid)"] + 0.05, label="valid (drawn 50 mV up)", linestyle="--")
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (us), enable edge at 1 us")
     axes[2].legend(loc="upper left")

@@ -31,7 +31,7 @@ DUTIES = [0.45, 0.5, 0.55]
 # every tone on the 20 kHz grid, so that 50 us holds whole cycles of it and its mixing products
 RESPONSE_MHZ = ([1.0 + 0.5 * index for index in range(7)] + [round(4.52 + 0.1 * index, 2) for index in range(11)]
                 + [6.0 + 0.5 * index for index in range(9)])
-EXTRACTED_MHZ = [3.0, 5.02, 6.0, 7.0]
+EXTRACTED_MHZ = [1.0, 3.0, 5.02, 6.0, 7.0, 10.0]
 
 
 def decode_case(arguments):
@@ -46,9 +46,10 @@ def decode_case(arguments):
 
 
 def tone_case(arguments):
+    # the detector held in dump, as in the extracted runs
     folder, executable, frequency = arguments
     name = f"tone_{frequency / 1e6:.2f}"
-    record = bench.run_model(folder, executable, f"{name}.dat", tone=1, enable_us=0.5, carrier=frequency,
+    record = bench.run_model(folder, executable, f"{name}.dat", tone=1, hold=1, enable_us=0.5, carrier=frequency,
                              phase=37.24, stop_us=60.5, record_from_us=9, record_step_ns=1)
     amplitude = measure.tone_amplitude(record["time"], record["v2"], frequency, *bench.TONE_WINDOW)
     (folder / f"{name}.dat").unlink()
@@ -151,6 +152,6 @@ def main(run, out, jobs):
 
 if __name__ == "__main__":
     try:
-        main(pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), int(sys.argv[3]) if len(sys.argv) > 3 else 4)
+        main(pathlib.Path(sys.argv[1]).resolve(), pathlib.Path(sys.argv[2]).resolve(), int(sys.argv[3]) if len(sys.argv) > 3 else 4)
     except (MeasureError, IndexError) as error:
         sys.exit(f"records: {error}")

@@ -1,0 +1,476 @@
+jamrel datasheet
+================
+
+jamrel is the IF filter and slicer of a wake-up receiver, a hard macro on SKY130 for one supply
+of 1.62 to 1.98 V at 0 to 85 C. The upstream mixer hands it a 5 MHz on-off keyed signal at
+100 kb/s. Two N-path filter stages, clocked at exactly 5 MHz from the 10 MHz bench clock, pass
+the carrier and reject a tone 2 MHz away with nothing off chip. A squarer, an integrate-and-dump
+stage and a clocked comparator then turn each 10 us symbol into one bit on dout. When pd is
+high the macro draws a few nA and its clocks stop.
+
+.. code-block:: text
+
+   inp/inn --> [ stage 1 ] --> [ stage 2 ] --> [ detector ] --> [ comparator ] --> [ ctrl ] --> dout, valid
+                4-path          4-path         squarer,         StrongARM,         gates on a
+                N-path          N-path         integrate, dump  on bitclk          switched supply
+
+Each stage is a pseudo-differential common-source amplifier with degeneration and PMOS loads,
+whose high output resistance drives a four-path passive mixer on floating MIM capacitors. The
+capacitors hold the carrier's quadrature samples, so the output is a band-pass around the
+switching frequency whatever the carrier's phase. A beta-multiplier bias cell feeds every
+block, and a clock generator makes the four 25% phases with a non-overlap gap of about 2.8 ns.
+The control logic (jamrel_ctrl) is synthesised into sky130_fd_sc_hd cells and runs from a
+supply that a header switches off in power-down.
+
+Using jamrel
+------------
+
+Drive pd high to power down. Its falling edge is the enable edge. Feed the mixer's output to
+inp and inn (they are AC-coupled on chip, so the upstream common mode is free), run clk at
+10 MHz and bitclk at 100 kHz with its rising edge on the symbol boundary. The first symbol
+counted is the one that starts at the first bitclk rise at least 9.4 us after the enable edge.
+dout then carries one bit per symbol, updated about 0.5 us after each bitclk rise, and valid
+rises with the first bit that was integrated wholly after the enable edge. A bitclk rise on the
+enable edge itself is never counted.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one supply for the analog blocks and, through the header, the logic
+   * - inp, inn
+     - analog in
+     - 5 MHz OOK from the mixer, AC-coupled on chip; 2 mV peak differential decodes
+   * - clk
+     - in
+     - 10 MHz bench clock, CMOS levels, 45 to 55% duty
+   * - bitclk
+     - in
+     - 100 kHz bit clock; its rising edge is the symbol boundary
+   * - pd
+     - in
+     - power-down, active high; its falling edge is the enable edge
+   * - dout
+     - out
+     - the decided bit, low in power-down
+   * - valid
+     - out
+     - high once dout holds a bit integrated wholly after the enable edge, low in power-down
+
+Timing from the enable edge
+---------------------------
+
+The times below are for the chain bench's sequence at tt (enable edge on a bitclk rise, 25 ns
+into a high clk phase). They follow from the clock generator's and the logic's counts, and the
+release of dump was measured in the chain bench at every corner (12.58 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time after the enable edge
+     - Event
+   * - 0.1 to 0.2 us
+     - the enable is taken on two falling edges of clk, the phases and the 5 MHz logic clock
+       start
+   * - about 0.6 us
+     - the logic's reset is released, on the third rising edge of the logic clock (0.55 to
+       0.65 us in the model over the logic bench's enable phases)
+   * - below 1 us
+     - the bias cell is up (bias_startup, 0.33 to 0.92 us over the corners)
+   * - until 9.4 us
+     - ctrl holds dump and ignores bit edges (43 cycles and two arming cycles at 5 MHz)
+   * - 10 us
+     - first counted bitclk rise; dump stays high for 10 more cycles
+   * - 12.58 us
+     - dump falls, and the first bit integrates
+   * - 20 us, then every 10 us
+     - decision; dout and valid rise about 0.5 us later with the first bit
+
+Characteristics
+---------------
+
+The figures come from three kinds of run. Schematic means the block's transistor schematic with
+estimated wire loads. Extracted means Magic's capacitance extraction of the drawn jamrel_filter
+(both stages) with its transistor fingers merged, inside a bench whose other blocks are
+schematic. Model means the real-number model described below. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Min, typ
+and max are over the corners that the row is held at, typ being tt. A dash means the row is held
+at one corner only.
+
+Unless the run column says otherwise, a figure comes from CI's run of `signoff run` on a clean
+clone (one run of each bench at each corner, one thread a run, fixed seeds). The run and commit
+of each CI figure are given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 12 15
+
+   * - Figure
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Source
+     - Run
+   * - Active supply power, whole macro with ctrl in transistors (uW)
+     - at most 80, tt
+     - \-
+     - 58.8
+     - \-
+     - extracted
+     - power bench
+   * - Power-down supply current at ff_hot (nA)
+     - at most 200
+     - \-
+     - \-
+     - 2.07
+     - extracted
+     - powerdown bench
+   * - Wrong bits of 1011 at 2 mV peak, enable 10 us before, 37 degrees (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - chain bench
+   * - Worst integrator margin of that decode (mV)
+     - not a row
+     - 90.0 (ss_cold)
+     - 134.5
+     - 134.5 (tt)
+     - extracted
+     - chain bench
+   * - Wrong bits at 82 degrees over three mismatch seeds at tt (bits)
+     - 0 (own row)
+     - 0
+     - 0
+     - 0
+     - extracted
+     - chain bench
+   * - Enable edge to the first fall of dump (us)
+     - 12.3 to 12.8 (own row)
+     - 12.582
+     - 12.583
+     - 12.586
+     - extracted
+     - chain bench
+   * - Rejection of a tone 2 MHz above the centre, stage-2 output, whole macro (dB)
+     - at least 30; stretch 40
+     - 36.2 (ff_hot)
+     - 39.3
+     - 42.4 (ss_cold)
+     - extracted
+     - rejection bench
+   * - Rejection, jamrel_filter alone (dB)
+     - at least 30
+     - 37.3
+     - 40.1
+     - 42.3
+     - extracted
+     - filter bench
+   * - In-band gain of both stages, jamrel_filter alone (dB)
+     - not a row
+     - 31.2 (ff_hot)
+     - 32.2
+     - 32.2 (tt)
+     - extracted
+     - filter bench
+   * - Output at exactly 5.000 MHz with no input, referred to the input (mV)
+     - at most 0.1 (own row)
+     - 0.0027
+     - 0.0027
+     - 0.0032
+     - extracted
+     - filter bench
+   * - Comparator offset, sigma of 30 samples (mV)
+     - at most 5
+     - 1.69
+     - \-
+     - 1.82
+     - schematic
+     - comparator bench
+   * - Common-mode loop phase margin, stage 2 (degrees)
+     - at least 45
+     - 47.9 (ss_cold)
+     - 65.9
+     - 65.9 (tt)
+     - extracted
+     - cmfb bench
+   * - Bias start-up (us)
+     - at most 3
+     - 0.33
+     - 0.46
+     - 0.92
+     - schematic
+     - startup bench
+   * - Input-referred noise at 5 MHz, an estimate from .noise with ph0 held on (nV/rtHz)
+     - stretch, at most 30
+     - \-
+     - 37.0, unmet
+     - \-
+     - extracted
+     - noise bench
+   * - Capacitance on a stage-1 output besides the mixer (fF)
+     - at most 50 (own row)
+     - 103.0, unmet
+     - 103.0, unmet
+     - 104.1, unmet
+     - extracted
+     - nodecap bench
+   * - Model's in-band gain against the extracted filter's, at tt (dB)
+     - at most 1.5
+     - \-
+     - 0.42
+     - \-
+     - model and extracted
+     - model bench
+   * - Model's wrong bits of 1011 at 2 mV peak (bits)
+     - 0 (own row)
+     - 0
+     - 0
+     - 0
+     - model
+     - model bench
+   * - Model's worst integrator margin (mV)
+     - at least 50 (own row)
+     - 100.2 (ss_cold)
+     - 144.8
+     - 145.6 (ff_hot)
+     - model
+     - model bench
+   * - Logic bench failures (checks)
+     - 0
+     - \-
+     - 0
+     - \-
+     - RTL and model
+     - logic bench
+   * - Unknown outputs after reset (samples)
+     - 0
+     - \-
+     - 0
+     - \-
+     - RTL and gates in Icarus
+     - logic bench
+   * - Route violations of jamrel_ctrl after the stock flow
+     - 0
+     - \-
+     - 0
+     - \-
+     - layout of the logic
+     - flow bench
+   * - Worst setup slack, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 19.379 (slow)
+     - \-
+     - 19.808 (fast)
+     - layout of the logic
+     - flow bench
+   * - Worst hold slack, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 0.190 (fast)
+     - \-
+     - 0.522 (slow)
+     - layout of the logic
+     - flow bench
+
+The chain bench's decode at tt, with the extracted filter, is below: the input's envelope, the
+integrator against vdump, and dout and valid. Each 1 ends its symbol 220 to 294 mV above vdump
+and the 0 ends 135 mV below it; the decisions are at the dotted lines.
+
+.. image:: jamrel_decode.png
+   :alt: decode of 1011 at tt
+
+Real-number model
+-----------------
+
+model/ holds a real-number SystemVerilog model of the whole chain, which Icarus runs in about
+20 s for 60 us of signal. It contains jamrel_ctrl's own RTL. Each analog block is a few lines of
+equations:
+
+* Each filter stage is a transconductance Gm into its output node (Rout beside Cp) and four
+  paths, each a floating capacitor Cn behind the series resistance Rsw of its two switches,
+  connected while its phase is high. Node and connected path are solved by backward Euler at a
+  0.25 ns step. Stage 2's node has a second pair of Rout and Cp for while the detector dumps,
+  because the detector's gate-restore paths load it then.
+* The clock generator is gate for gate the transistor block's logic, with the non-overlap gap
+  as a delay, so the clock's duty shapes the phases as it does in silicon.
+* The detector's squarer is a table of its net current into the integrator against the voltage
+  at its pins, and the integrator is a capacitor that dump clears.
+* The comparator decides vint above its offset at each bitclk rise.
+
+The model bench (`signoff sim signoff/jamrel.toml model`) takes every parameter from block runs
+at the corner, on the same netlists as the other benches: AC runs of the extracted filter with
+its phases held (each output's impedance with every path open and with each path closed in
+turn, and the gains from the source), a transient of the clock generator driving the extracted
+filter's phase lines, a DC sweep of the squarer with its gates driven through their measured
+coupling ratios, the integrator's slope under the squarer's zero-input current, and a slow ramp
+across the comparator. None of them is the in-band gain on which the model is then judged. The
+values at tt, differential, are:
+
+.. list-table:: Model parameters at tt (model bench)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Stage 1
+     - Stage 2
+   * - Gm, source or stage 1 to short-circuit current (uS)
+     - 29.38
+     - 29.79
+   * - Rout while integrating, and while dumping (kOhm)
+     - 366.0, 366.0
+     - 367.9, 278.6
+   * - Cp while integrating, and while dumping (fF)
+     - 52.7, 52.7
+     - 50.6, 70.0
+   * - Rsw of each path (Ohm)
+     - 1053 to 1053
+     - 1052 to 1054
+   * - Cn of each path (pF)
+     - 0.859 to 0.863
+     - 0.859 to 0.863
+
+Per side, Rout is twice and Cp half the differential value, so stage 1's output node carries
+105 fF besides the mixer, as the nodecap bench finds (103 fF). The gap between phases is
+2.76 ns on average (2.40 to 3.19 ns). The squarer draws 60.1 nA out of the integrator with no
+input and gives up to 416 nA, its gates see 0.952 and 0.917 of the pin voltage, the integrator
+holds 3.006 pF, and the comparator's offset is below the ramp's 0.25 mV step (-0.125 mV).
+
+The model's in-band gain at 5.02 MHz is 30.898 dB against 30.995 dB for the extracted filter at
+tt, 0.097 dB apart (row model_agreement, at most 1.5 dB). Both runs hold the detector in dump and
+drive the phases at the measured gap. The model decodes the chain bench's 1011 with its 1s
+283, 236 and 284 mV above vdump and its 0 145 mV below, where the transistor chain gives 294,
+220, 263 and 135 mV (Design failures, "Model: the integrator's 1s at half the chain's").
+
+What the model leaves out: device noise, mismatch, clock feedthrough and charge injection, the
+bias cell's start-up and the common-mode loops (it is differential only), the stages'
+nonlinearity, and any frequency dependence of Gm and Rout away from the carrier.
+
+Records
+-------
+
+Sweeps too long for CI run on the model at tt (`make records`, which runs the model bench at tt
+for its parameters and then model/records.py). Each decode case sends 10110010 at 100 kb/s from
+10 us after the enable edge and counts wrong bits, and its margin is the worst distance of the
+integrator from vdump, on the right side, just before a decision. These are the model's figures,
+not the transistors'.
+
+.. list-table:: Decode records, model at tt (make records)
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Sweep
+     - Result
+     - Worst margin
+   * - Input level, 0.2 to 20 mV peak, 37 degrees
+     - every level from 1.2 mV up decodes; the first error is at 1.0 mV (all four 1s read as 0)
+     - 39.5 mV at 1.2 mV; 16.9 mV at 20 mV (a 0 after a 1)
+   * - Carrier phase, 0 to 350 degrees in 10 degree steps, 2 mV
+     - no wrong bit in 36 runs
+     - 144.5 mV
+   * - Carrier offset from 5 MHz, -50 to +50 kHz in 10 kHz steps, 2 mV
+     - no wrong bit in 11 runs
+     - 144.2 mV
+   * - Clock duty 45%, 50% and 55%, 2 mV
+     - no wrong bit
+     - 144.0 mV
+
+At 2 mV the worst margin in all of these is a 0 (the squarer's zero-input current over the
+symbol), which phase, offset and duty hardly move. The 1s are further from the threshold at this
+level, so the input can fall to 1.2 mV before they fail. Above about 15 mV the filters' tail of a
+1 leaves the following 0 with less than 50 mV (16.9 mV at 20 mV).
+
+.. image:: jamrel_sensitivity.png
+   :alt: decode margin against input level
+
+The filter's response from 1 to 10 MHz, from the model at tt with the detector held in dump
+and the phases at the measured gap, peaks at 31.1 dB at 4.92 MHz. The output node's Cp pulls
+each stage's centre below the clock, and the carrier at 5.02 MHz sits 0.2 dB below the peak.
+Transient runs of the extracted filter, made by the same target with the same phases, are set
+beside it:
+
+.. list-table:: Gain to the stage-2 output at tt, 2 mV peak input (make records)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Input (MHz)
+     - Model (dB)
+     - Extracted filter (dB)
+     - Difference (dB)
+   * - 1.00
+     - 3.70
+     - 2.20
+     - 1.50
+   * - 3.00
+     - -26.48
+     - -38.95
+     - 12.47
+   * - 5.02
+     - 30.90
+     - 31.00
+     - -0.10
+   * - 6.00
+     - 3.24
+     - 3.20
+     - 0.04
+   * - 7.00
+     - -8.04
+     - -8.16
+     - 0.12
+   * - 10.00
+     - 21.60
+     - 25.50
+     - -3.90
+
+Around the passband and at the 7 MHz interferer the model is within 0.12 dB of the extracted
+filter, so its rejection at 7 MHz (38.9 dB) is the filter's (39.2 dB). Far from the clock it
+parts from it: at 3 MHz, where the output is 70 dB below the in-band level, the model reads
+12.5 dB high, and at 1 MHz 1.5 dB high, where the stages' input coupling (a corner near
+0.4 MHz) that the model leaves out begins to count. The 3 MHz difference was not traced.
+
+Note that the filter passes twice the switching frequency. A 10 MHz tone comes through at
+25.5 dB in the extracted filter (21.6 dB in the model), because each of the four paths holds a
+capacitor of its own and the even harmonics of the clock are not cancelled. A tone near 10 MHz
+is therefore not rejected. The specification names only the tone 2 MHz above the centre.
+
+.. image:: jamrel_response.png
+   :alt: filter response from 1 to 10 MHz
+
+Layout
+------
+
+Both filter stages, the wiring between them and the four phase lines are drawn as one block,
+jamrel_filter, by layout/jamrel_filter.py with klayout.db, devices drawn layer by layer. It is
+374.2 by 112.0 um (0.0419 mm2). The input devices and degeneration resistors are interdigitated
+with dummies, each stage's path capacitors are split into anti-parallel halves placed
+point-symmetric about the array's centre, and the two sides of each stage are mirror images.
+It is DRC clean in KLayout's deck and in Magic and matches its schematic in netgen (CI's run of
+signoff/jamrel_filter.toml). Every bench of the macro simulates Magic's capacitance extraction
+of it. The rest of the macro is not drawn yet, and jamrel_ctrl is placed and routed by the
+stock OpenROAD flow on its own (flow bench).
+
+.. image:: jamrel_filter_layout.png
+   :alt: jamrel_filter layout
+
+Open items
+----------
+
+These stand in signoff/pending, which CI prints, each with its best figure:
+
+* Capacitance on a stage-1 output besides the mixer is 103 to 104 fF against the plan's
+  50 fF. The devices alone give 42 fF and stage 2's coupling capacitor about 10 fF more, so the
+  limit needs a change of the circuit.
+* The stretch rows are unmet: rejection 36.2 dB at ff_hot against 40 dB, and input noise
+  37.0 nV/rtHz at tt against 30 nV/rtHz.
+* Stage 2 settles in 9.66 us at ss_cold against the 9 us hold (own row).
+* The fast common-mode loop keeps only 13.8 degrees in its worst of 30 mismatch seeds at
+  ss_cold, and the servo's phase margin and the switches' resistance miss at some corners
+  outside the locked three (make crossed).
+* The chain over five mismatch seeds at each corner (make decode-mismatch) has not been run.

@@ -31,9 +31,11 @@ netlist (capacitance only, Magic's, with the fingers of each transistor merged b
 layout/merge_fingers.py); the other blocks are transistor schematics with estimated wire
 loads. In the chain bench the logic (jamrel_ctrl) runs as its synthesised gate netlist in
 Icarus through ngspice's d_cosim, and its outputs reach the analog side through kit buffers;
-the power and powerdown benches simulate its cells' transistors. Nothing comes from the
-real-number model, which is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+the power and powerdown benches simulate its cells' transistors. The rows marked model come
+from the real-number model (model/), whose parameters the model bench takes from block runs at
+the same corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (1.98 V, 85 C, low). The datasheet (doc/datasheet.rst) gives every
+figure with its limit and its source, the timing from the enable edge, and the model's records.
 
 Unless the last column says otherwise, each figure is from CI's run of this tree on a clean
 clone (`.ci/run`, one run of each bench at each corner, one thread a run, fixed seeds). signoff
@@ -64,6 +66,10 @@ says so for these rows too.
 | stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.39 | 9.66, unmet | 4.21 | same runs |
 | stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench; ss_cold and ff_hot from `signoff run signoff/jamrel_review.toml` on a clean clone after CI's run |
 | worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench; ss_cold and ff_hot from the same run of jamrel_review.toml |
+| model's in-band gain against the extracted filter's, dB (at most 1.5, tt) | 0.097 (model 30.898, extracted 30.995) | | | model bench, `signoff sim signoff/jamrel.toml model --corner tt` |
+| model's wrong bits of 1011 at 2 mV (own row, 0) and worst integrator margin, mV (own row, at least 50) | 0; 144.8 | | | same run |
+| logic bench failures (0) and outputs unknown after reset (0) | 0; 0 | | | logic bench, `signoff sim signoff/jamrel.toml logic` |
+| jamrel_ctrl after the stock OpenROAD flow: route violations (0); worst setup and hold slack, slow and fast Liberty with a 5% derate, ns (at least 0) | 0; setup 19.379 slow, 19.808 fast; hold 0.522 slow, 0.190 fast | | | flow bench, `signoff sim signoff/jamrel.toml flow` |
 
 The rows not listed here (the clock generator's and the stage's own rows, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
@@ -101,9 +107,16 @@ which no longer carries wire loads; the extracted figure is the nodecap row abov
 
 ### Records too long for CI
 
+`make records` runs the real-number model at tt over input level, carrier phase, carrier offset
+and clock duty, and over input frequency from 1 to 10 MHz beside four transient runs of the
+extracted filter. Its run on this machine (about 12 minutes on five cores) found every level
+from 1.2 mV up decoded and the first error at 1.0 mV, and no wrong bit over the full turn of
+phase, offsets up to 50 kHz either way, or 45% and 55% duty. The datasheet gives the tables and
+plots, and where the model and the extracted filter part.
+
 `make decode-mismatch` runs the chain over five mismatch seeds at each corner (15 runs of about
 20 minutes each). It has not been run yet; CI runs three seeds at tt, at 82 degrees of carrier
-phase (row decode_mismatch).
+phase (row decode_mismatch, in signoff/jamrel_mismatch.toml).
 
 ### CPU time
 
@@ -113,6 +126,8 @@ phase (row decode_mismatch).
 | rejection | 14.5 to 15.5 min in CI; 10 min at tt alone |
 | power | 12.9 min in CI; 10.3 min alone |
 | filter | 3.8 min at tt alone |
+| model | 4.2 min at tt (2.1 of them the extracted filter's gain run, made at tt only), about 2 min at the other corners |
+| flow | 3.2 CPU min (2.6 min on two cores) alone |
 | powerdown | 2.5 min in CI |
 | clkgen | 2.9 min alone (before KLU) |
 | stage | 2.7 min alone (before KLU) |
@@ -158,8 +173,9 @@ not run them yet; `signoff run signoff/jamrel_review.toml -j 8` alone on a clean
 ## Getting started
 
 The project needs, on the PATH: ngspice 45, Yosys with read_slang, Icarus Verilog 13 (with
-ngspice's ivlng bridge for d_cosim), Magic, netgen, KLayout with its Python module, GNU make,
-Python 3 with NumPy, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of the
+ngspice's ivlng bridge for d_cosim), Magic, netgen, KLayout with its Python module, OpenROAD
+with OpenROAD-flow-scripts in $FLOW_HOME, GNU make, Python 3 with NumPy, and `signoff`, the
+sign-off command of this workplace. `make plots` installs matplotlib when it is missing. `signoff run` judges every row of the
 specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that all that
 failed is on the open list, signoff/pending. The SKY130 PDK must be installed under $PDK_ROOT.
 
@@ -176,6 +192,10 @@ chain takes about 20 minutes of one core. Other entries:
     make signoff                                      # signoff run on every configuration
     make crossed                                      # short benches at the crossed corners
     make decode-mismatch                              # the chain over five seeds a corner
+    make flow                                         # jamrel_ctrl through the stock flow
+    make model-params                                 # the model's parameters at tt, for the logic bench
+    make records                                      # the model's records at tt
+    make plots                                        # the datasheet's plots, after make chain and records
     make plot-layout                                  # doc/jamrel_filter_layout.png
     bash .ci/run                                      # what CI runs
 
@@ -185,8 +205,10 @@ chain takes about 20 minutes of one core. Other entries:
 |---|---|
 | spice/ | one subcircuit a block, jamrel_filter.spice with both stages, and the top netlist jamrel.spice with the wire loads between blocks |
 | rtl/ | jamrel_ctrl.sv, its Yosys script and the writer of its SPICE netlist |
+| model/ | the real-number model (one file a block, with jamrel_ctrl's own RTL), its testbench, the model bench that characterises the blocks and compares the gain, the records script, and the parameters at tt that the logic bench uses (generated by the model bench) |
+| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for jamrel_ctrl, and the script that runs it and reads its slacks and violations |
 | layout/ | jamrel_filter.py, which draws both filter stages with klayout.db, plot.py for its picture, and merge_fingers.py, which merges the fingers of the filter's extraction for the benches |
 | benches/ | ngspice decks, their post scripts, the command bench nodecap, the co-simulation wrapper of ctrl and the shared measurement code |
-| signoff/ | jamrel.toml (the specification's rows, with the locked limits copy, and our rows on the chain), jamrel_filter.toml (the drawn filter, with its locked limits copy), jamrel_review.toml (our own rows from the design review), pending |
+| signoff/ | jamrel.toml (the specification's rows, with the locked limits copy, and our rows on the chain and the model), jamrel_mismatch.toml (the chain over mismatch seeds), jamrel_filter.toml (the drawn filter, with its locked limits copy), jamrel_review.toml (our own rows from the design review), pending |
 | tests/ | unit tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, failure notes, the layout's picture |
+| doc/ | the datasheet and its plots (doc/plots.py), design review table, failure notes |
