@@ -28,7 +28,8 @@ Using jamrel
 Drive pd high to power down. Its falling edge is the enable edge. Feed the mixer's output to
 inp and inn (they are AC-coupled on chip, so the upstream common mode is free), run clk at
 10 MHz and bitclk at 100 kHz with its rising edge on the symbol boundary. The first symbol
-counted is the one that starts at the first bitclk rise at least 9.4 us after the enable edge.
+counted is the one that starts at the first bitclk rise about 9.6 us or more after the enable
+edge (the logic's reset release and its 45 cycles of hold and arming at 5 MHz).
 dout then carries one bit per symbol, updated about 0.5 us after each bitclk rise, and valid
 rises with the first bit that was integrated wholly after the enable edge. A bitclk rise on the
 enable edge itself is never counted.
@@ -83,7 +84,7 @@ release of dump was measured in the chain bench at every corner (12.58 us).
        0.65 us in the model over the logic bench's enable phases)
    * - below 1 us
      - the bias cell is up (bias_startup, 0.33 to 0.92 us over the corners)
-   * - until 9.4 us
+   * - until about 9.6 us
      - ctrl holds dump and ignores bit edges (43 cycles and two arming cycles at 5 MHz)
    * - 10 us
      - first counted bitclk rise; dump stays high for 10 more cycles

@@ -46,7 +46,7 @@ says so for these rows too.
 |---|---|---|---|---|
 | decode: wrong bits of 1011 at 2 mV peak, 37 degrees (0) | 0 | 0 | 0 | chain bench |
 | integrator margin, worst of the four decisions, mV | 134.5 (a 0 after a 1) | 90.0 (the 1 after the 0) | 132.8 (a 0 after a 1) | same runs |
-| decode at 82 degrees over three mismatch seeds (own row, 0, tt) | 0, 0, 0 (worst margins 135.1, 70.3, 119.9 mV) | | | chain bench |
+| decode at 82 degrees over three mismatch seeds (own row, 0, tt) | 0, 0, 0 (worst margins 135.1, 70.3, 119.9 mV) | | | chain bench, jamrel_mismatch.toml |
 | enable edge to the first fall of dump, us (own row, 12.3 to 12.8) | 12.583 | 12.586 | 12.582 | chain bench |
 | supply power while decoding, ctrl's cells left out, uW (not a row) | 66.3 (58.1 to 70.2 over the three seeds) | 47.5 | 97.3 | chain bench |
 | rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 39.3 | 42.4 | 36.2 | rejection bench |
@@ -64,12 +64,12 @@ says so for these rows too.
 | rejection of jamrel_filter over five mismatch seeds at ss_cold, dB (own row, at least 30) | | 41.0 to 42.9 | | filter bench |
 | servo phase margin, degrees (own row, at least 45) | 62.5 | 74.6 | 46.0 | servo bench |
 | stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.39 | 9.66, unmet | 4.21 | same runs |
-| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench; ss_cold and ff_hot from `signoff run signoff/jamrel_review.toml` on a clean clone after CI's run |
-| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench; ss_cold and ff_hot from the same run of jamrel_review.toml |
-| model's in-band gain against the extracted filter's, dB (at most 1.5, tt) | 0.097 (model 30.898, extracted 30.995) | | | model bench, `signoff sim signoff/jamrel.toml model --corner tt` |
-| model's wrong bits of 1011 at 2 mV (own row, 0) and worst integrator margin, mV (own row, at least 50) | 0; 144.8 | | | same run |
-| logic bench failures (0) and outputs unknown after reset (0) | 0; 0 | | | logic bench, `signoff sim signoff/jamrel.toml logic` |
-| jamrel_ctrl after the stock OpenROAD flow: route violations (0); worst setup and hold slack, slow and fast Liberty with a 5% derate, ns (at least 0) | 0; setup 19.379 slow, 19.808 fast; hold 0.522 slow, 0.190 fast | | | flow bench, `signoff sim signoff/jamrel.toml flow` |
+| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench |
+| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench |
+| model's in-band gain against the extracted filter's, dB (at most 1.5, tt) | 0.097 (model 30.898, extracted 30.995) | | | model bench |
+| model's wrong bits of 1011 at 2 mV (own row, 0) and worst integrator margin, mV (own row, at least 50) | 0; 144.8 (a 0) | 0; 100.2 (the 1 after the 0) | 0; 145.6 (a 0) | same runs |
+| logic bench failures (0) and outputs unknown after reset (0) | 0; 0 | | | logic bench, Icarus |
+| jamrel_ctrl after the stock OpenROAD flow: route violations (0); worst setup and hold slack, slow and fast Liberty with a 5% derate, ns (at least 0) | 0; setup 19.379 slow, 19.808 fast; hold 0.522 slow, 0.190 fast | | | flow bench |
 
 The rows not listed here (the clock generator's and the stage's own rows, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
@@ -122,16 +122,16 @@ phase (row decode_mismatch, in signoff/jamrel_mismatch.toml).
 
 | Bench | Time of one run |
 |---|---|
-| chain | 21 to 25 min in CI; 21 min at tt with one other run beside it |
-| rejection | 14.5 to 15.5 min in CI; 10 min at tt alone |
-| power | 12.9 min in CI; 10.3 min alone |
+| chain | 24.4 to 25.6 min in CI; 21 min at tt with one other run beside it |
+| rejection | 13.8 to 14.1 min in CI; 10 min at tt alone |
+| power | 12.3 min in CI; 10.3 min alone |
 | filter | 3.8 min at tt alone |
-| model | 4.2 min at tt (2.1 of them the extracted filter's gain run, made at tt only), about 2 min at the other corners |
+| model | 4.3 min at tt in CI (about half of it the extracted filter's gain run, made at tt only), 1.7 to 2 min at the other corners |
 | flow | 3.2 CPU min (2.6 min on two cores) alone |
-| powerdown | 2.5 min in CI |
+| powerdown | 2.2 min in CI |
 | clkgen | 2.9 min alone (before KLU) |
 | stage | 2.7 min alone (before KLU) |
-| logic | 59 s alone in Icarus, nearly all of it the model's 0.25 ns step |
+| logic | 1.0 min in CI, 59 s alone in Icarus, nearly all of it the model's 0.25 ns step |
 | detector | 51 s alone (before KLU) |
 | startup | 36 to 42 s in CI |
 | nodecap | about 25 s in CI |
@@ -140,23 +140,23 @@ phase (row decode_mismatch, in signoff/jamrel_mismatch.toml).
 | cmfb | 3 s a sample (30 samples at each corner, and the nominal runs) |
 | servo, noise | a few seconds each |
 
-"In CI" is the time from a run's deck to its log in CI's run, with eight runs of the macro's
-configuration on the eight cores, so it is close to the run's CPU time. The runs of the other
-two configurations ran at a lower priority beside them, so their times in CI are not CPU times;
-theirs come from `signoff sim` runs at tt on this machine, with at most four runs at once.
-Eight copies of a cut of the chain run at once took 1.3 times the CPU of two.
+"In CI" is the time from a run's first file to its last in CI's run, with six runs of the
+macro's configuration and three of the mismatch seeds on the eight cores, so it is somewhat
+above the run's CPU time. The runs of the other two configurations ran at a lower priority
+beside them, so their times in CI are not CPU times; theirs come from `signoff sim` runs at tt
+on this machine, with at most four runs at once. Eight copies of a cut of the chain run at once
+took 1.3 times the CPU of two.
 
-CI's whole run on a clean clone with an empty HOME took 2,450 s (41 minutes) on 8 cores,
-against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap is 120). It
-was 5,497 s before the fingers of the extracted filter were merged, KLU was set, device bypass
-was set in the chain and filter benches and the chain's mismatch seeds moved to the second
-carrier phase (Design failures, "CI: 92 minutes on 8 cores"). The macro's configuration set
-the time: its six chain runs took 21 to 25 minutes each, and the three mismatch seeds started
-only when the power and rejection runs had ended, about 18 minutes in. After that run the
-30-seed rows of the detector and the common-mode error were extended from tt to all three
-corners (120 more short runs at the lower priority, about 16 CPU minutes). The whole of CI has
-not run them yet; `signoff run signoff/jamrel_review.toml -j 8` alone on a clean clone took
-8 minutes and 63 CPU minutes and ended SIGNOFF OPEN.
+CI's whole run on a clean clone with an empty HOME (commit 78e45ce) took 2,133 s (36 minutes)
+on 8 cores, against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap
+is 120). jamrel and jamrel_mismatch ended SIGNOFF PASS, jamrel_filter and jamrel_review SIGNOFF
+OPEN with every failure on the open list. The six chain runs set the time (24.4 to 25.6
+minutes each). The three mismatch seeds have a configuration of their own
+(signoff/jamrel_mismatch.toml), so they start at once beside the macro's three corner runs;
+in the run before, with the seeds in the macro's configuration, they started about 18 minutes
+in and CI took 2,450 s. It was 5,497 s before the fingers of the extracted filter were merged,
+KLU was set and device bypass was set in the chain and filter benches (Design failures, "CI: 92
+minutes on 8 cores").
 
 ## Ports
 
