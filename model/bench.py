@@ -63,8 +63,7 @@ def characterise_blocks(folder, header, netlist, vdd):
     characterise.ngspice(folder, "coupling", characterise.detector_coupling_deck(header, netlist, vdd))
     low, up = characterise.detector_coupling(folder)
     characterise.ngspice(folder, "squarer", characterise.detector_sweep_deck(header, netlist, vdd, low, up))
-    table = characterise.squarer_table(folder)
-    zero = float(measure.np.interp(0.0, measure.np.arange(len(table[2])) * table[1] + table[0], table[2]))
+    *table, zero = characterise.squarer_table(folder)
     characterise.ngspice(folder, "integrator", characterise.integrator_deck(header, netlist, vdd))
     capacitance = characterise.integrator_params(folder, zero)
 
@@ -105,9 +104,23 @@ def read_record(path):
     return measure.read_table(path, RECORD_COLUMNS)
 
 
-def tone_gain_db(record):
-    amplitude = measure.tone_amplitude(record["time"], record["v2"], characterise.CARRIER, *TONE_WINDOW)
-    return 20 * math.log10(amplitude / INPUT_PEAK)
+def gain_db(time, signal, frequency):
+    """Gain at one frequency from the 2 mV peak source to a record of the stage-2 output."""
+    return 20 * math.log10(measure.tone_amplitude(time, signal, frequency, *TONE_WINDOW) / INPUT_PEAK)
+
+
+def model_gain_db(folder, executable, frequency=characterise.CARRIER, name="model_tone"):
+    """The model's gain for a steady tone, its detector held in dump as in the extracted run."""
+    record = run_model(folder, executable, f"{name}.dat", tone=1, hold=1, enable_us=0.5, carrier=frequency,
+                       phase=37.24, stop_us=60.5, record_from_us=9, record_step_ns=1)
+    return gain_db(record["time"], record["v2"], frequency)
+
+
+def extracted_gain_db(folder, header, netlist, vdd, gap_ns, frequency=characterise.CARRIER, name="filter_gain"):
+    """The extracted filter's gain for a steady tone, from its transient."""
+    characterise.ngspice(folder, name, characterise.gain_deck(header, netlist, vdd, gap_ns, frequency, name))
+    table = measure.read_table(folder / f"{name}.dat", ["time", "out"])
+    return gain_db(table["time"], table["out"], frequency)
 
 
 def decode(record, pattern=PATTERN, decisions=DECISIONS):
@@ -137,18 +150,13 @@ def main(folder, agreement_corners):
 
     executable = compile_model(folder, folder)
 
-    # in-band gain, the model against the extracted filter, the detector dumping in both
+    # in-band gain, the model against the extracted filter
     # The extracted filter's 60 us transient is the bench's longest run, so it is made only at
     # the corners where the agreement is held.
-    tone = run_model(folder, executable, "model_tone.dat", tone=1, hold=1, enable_us=0.5, phase=37.24,
-                     stop_us=60.5, record_from_us=9, record_step_ns=1)
-    model_gain = tone_gain_db(tone)
+    model_gain = model_gain_db(folder, executable)
     print(f"model_gain_db = {model_gain:.3f}")
     if corner in agreement_corners:
-        characterise.ngspice(folder, "filter_gain", characterise.gain_deck(header, netlist, vdd, params["CLOCK_GAP_NS"]))
-        table = measure.read_table(folder / "filter_gain.dat", ["time", "out"])
-        amplitude = measure.tone_amplitude(table["time"], table["out"], characterise.CARRIER, *TONE_WINDOW)
-        extracted_gain = 20 * math.log10(amplitude / INPUT_PEAK)
+        extracted_gain = extracted_gain_db(folder, header, netlist, vdd, params["CLOCK_GAP_NS"])
         print(f"extracted_gain_db = {extracted_gain:.3f}")
         print(f"gain_error_db = {abs(model_gain - extracted_gain):.3f}")
 

@@ -1,6 +1,5 @@
 """Block runs that give the real-number model its parameters, and the arithmetic on their results."""
 
-import cmath
 import math
 import pathlib
 import subprocess
@@ -96,20 +95,14 @@ def first_flip(inputs, decisions):
 
 def integrator_capacitance(current, time, voltage, start, stop):
     """Integrator capacitance from its slope under a known current."""
-    window_time, window_voltage = _window(time, voltage, start, stop)
-    slope = np.polyfit(window_time, window_voltage, 1)[0]
+    time = np.asarray(time, dtype=float)
+    inside = measure.window(time, start, stop)
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
+    slope = np.polyfit(time[inside], np.asarray(voltage, dtype=float)[inside], 1)[0]
     if slope == 0 or np.sign(slope) != np.sign(current):
         raise MeasureError(f"integrator slope {slope:g} V/s does not follow {current:g} A")
     return current / slope
-
-
-def _window(time, signal, start, stop):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    keep = (time >= start) & (time <= stop)
-    if keep.sum() < 3:
-        raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s")
-    return time[keep], signal[keep]
 
 
 def read_complex(path, names):
@@ -308,7 +301,7 @@ wrdata comparator.dat v(q) v(ramp)
 """
 
 
-def gain_deck(header, netlist, vdd, gap_ns, frequency=CARRIER):
+def gain_deck(header, netlist, vdd, gap_ns, frequency=CARRIER, table="filter_gain"):
     """The extracted filter, a tone at 2 mV peak from the source, loaded by the detector during
     dump. The phases are pulses through 1 kOhm, each rising gap_ns after its quarter-period edge
     (mid-edge) and falling at the next, as the model's clock generator makes them from a 50%
@@ -329,7 +322,7 @@ option reltol=1e-3
 tran 1n 60.5u 9u 5n
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
-wrdata filter_gain.dat out
+wrdata {table}.dat out
 .endc
 .end
 """
@@ -391,12 +384,14 @@ def detector_coupling(folder):
 
 
 def squarer_table(folder):
+    """The sweep's first point and step, its currents, and the current at zero input."""
     table = measure.read_table(folder / "squarer.dat", ["v-sweep", "current"])
     x = table["v-sweep"]
     expected = np.arange(-SQUARER_RANGE, SQUARER_RANGE + SQUARER_STEP / 2, SQUARER_STEP)
     if len(x) != len(expected) or np.max(np.abs(x - expected)) > 1e-9:
         raise MeasureError("the squarer sweep does not hold the expected points")
-    return float(x[0]), SQUARER_STEP, [float(value) for value in table["current"]]
+    currents = [float(value) for value in table["current"]]
+    return float(x[0]), SQUARER_STEP, currents, currents[int(np.argmin(np.abs(x)))]
 
 
 def integrator_params(folder, zero_current):

@@ -7,7 +7,6 @@ Usage: records.py RUN OUT [JOBS]. RUN is a folder of the model bench at one corn
 the model's parameters and signoff's header and netlist; OUT receives the tables."""
 
 import csv
-import math
 import multiprocessing
 import pathlib
 import sys
@@ -15,8 +14,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
-import characterise  # noqa: E402
-from characterise import MeasureError, measure  # noqa: E402
+from characterise import MeasureError  # noqa: E402
 
 # eight bits: a 0 after a 1, a 1 after a 0, and runs of both
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
@@ -46,25 +44,20 @@ def decode_case(arguments):
 
 
 def tone_case(arguments):
-    # the detector held in dump, as in the extracted runs
     folder, executable, frequency = arguments
     name = f"tone_{frequency / 1e6:.2f}"
-    record = bench.run_model(folder, executable, f"{name}.dat", tone=1, hold=1, enable_us=0.5, carrier=frequency,
-                             phase=37.24, stop_us=60.5, record_from_us=9, record_step_ns=1)
-    amplitude = measure.tone_amplitude(record["time"], record["v2"], frequency, *bench.TONE_WINDOW)
+    gain = bench.model_gain_db(folder, executable, frequency, name)
     (folder / f"{name}.dat").unlink()
-    return frequency, 20 * math.log10(amplitude / bench.INPUT_PEAK)
+    return frequency, gain
 
 
 def extracted_case(arguments):
     folder, run, frequency = arguments
-    name = f"extracted_{frequency / 1e6:.2f}"
-    deck = characterise.gain_deck(run / "header.spice", run / "cells.spice", supply(run / "header.spice"),
-                                  clock_gap(run / "jamrel_model_params.svh"), frequency)
-    characterise.ngspice(folder, name, deck.replace("filter_gain.dat", f"{name}.dat"))
-    table = measure.read_table(folder / f"{name}.dat", ["time", "out"])
-    amplitude = measure.tone_amplitude(table["time"], table["out"], frequency, *bench.TONE_WINDOW)
-    return frequency, 20 * math.log10(amplitude / bench.INPUT_PEAK)
+    header = run / "header.spice"
+    gain = bench.extracted_gain_db(folder, header, run / "cells.spice", supply(header),
+                                   clock_gap(run / "jamrel_model_params.svh"), frequency,
+                                   f"extracted_{frequency / 1e6:.2f}")
+    return frequency, gain
 
 
 def supply(header):

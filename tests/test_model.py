@@ -195,3 +195,15 @@ def test_write_params_holds_every_value(tmp_path):
     assert "localparam real STAGE1_GM = 2.938000e-05;" in params
     assert "1: return -6.000000e-08;" in squarer
     assert "localparam integer SQUARER_POINTS = 3;" in squarer
+
+
+def test_squarer_table_known(tmp_path):
+    points = np.arange(-0.4, 0.405, 0.01)
+    currents = 1e-6 * points ** 2 - 60e-9
+    (tmp_path / "squarer.dat").write_text(" v-sweep current\n" + "".join(f"{x:.8e} {i:.8e}\n" for x, i in zip(points, currents)))
+    start, step, table, zero = characterise.squarer_table(tmp_path)
+    assert start == pytest.approx(-0.4)
+    assert step == pytest.approx(0.01)
+    assert len(table) == 81
+    assert zero == pytest.approx(-60e-9, abs=1e-12)
+    assert table[-1] == pytest.approx(1e-6 * 0.16 - 60e-9)
