@@ -49,7 +49,7 @@ build/layout/jamrel_filter.gds: layout/jamrel_filter.py
 extract: build/merged/jamrel_filter.spice
 
 build/merged/jamrel_filter.spice: build/layout/jamrel_filter.gds layout/merge_fingers.py \
-		spice/jamrel_filter.spice spice/jamrel_stage.spice spice/jamrel_servo.spice
+		spice/jamrel_filter.spice spice/jamrel_stage.spice spice/jamrel_servo.spice spice/jamrel_mixer.spice
 	signoff extract signoff/jamrel_filter.toml jamrel_filter -D merged=
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/jamrel_filter.spice $@

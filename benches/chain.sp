@@ -8,18 +8,20 @@
 * cmp: a mux2 input). Each bridge has one threshold at half the supply, because a band between
 * two thresholds reports an unknown on every edge, which Icarus counts as an edge of its own.
 * Each output reaches the analog side through a kit buf_1 on the logic's supply, as transistors.
-.subckt jamrel_ctrl_cosim vdd vss clk rst bitclk cmp dump dout valid
+.subckt jamrel_ctrl_cosim vdd vss clk rst bitclk cmp dump flush gear dout valid
 cpin_clk clk vss 26.8f
 cpin_rst rst vss 3.1f
 cpin_bitclk bitclk vss 2.0f
 cpin_cmp cmp vss 1.9f
 asample [clk rst bitclk cmp] [clk_d rst_d bitclk_d cmp_d] threshold
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
-alogic [clk_d rst_d bitclk_d cmp_d] [dump_d dout_d valid_d] null logic
+alogic [clk_d rst_d bitclk_d cmp_d] [dump_d flush_d gear_d dout_d valid_d] null logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/jamrel_ctrl.vvp"]
-adrive [dump_d dout_d valid_d] [dump_in dout_in valid_in] drive
+adrive [dump_d flush_d gear_d dout_d valid_d] [dump_in flush_in gear_in dout_in valid_in] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 xbuf_dump dump_in vss vss vdd vdd dump sky130_fd_sc_hd__buf_1
+xbuf_flush flush_in vss vss vdd vdd flush sky130_fd_sc_hd__buf_1
+xbuf_gear gear_in vss vss vdd vdd gear sky130_fd_sc_hd__buf_1
 xbuf_dout dout_in vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
 xbuf_valid valid_in vss vss vdd vdd valid sky130_fd_sc_hd__buf_1
 .ends jamrel_ctrl_cosim
@@ -42,8 +44,9 @@ rsrcp srcp inp 5k
 rsrcn srcn inn 5k
 
 xdut vdd 0 inp inn clk bitclk pd dout valid
-+ vdd_logic clk_logic rst_logic cmp dump_logic dout_logic valid_logic jamrel_core
-xctrl vdd_logic 0 clk_logic rst_logic bitclk cmp dump_logic dout_logic valid_logic jamrel_ctrl_cosim
++ vdd_logic clk_logic rst_logic cmp dump_logic flush_logic gear_logic dout_logic valid_logic jamrel_core
+xctrl vdd_logic 0 clk_logic rst_logic bitclk cmp dump_logic flush_logic gear_logic dout_logic valid_logic
++ jamrel_ctrl_cosim
 
 * the node's logic that reads the outputs
 cdout dout 0 5f

@@ -3,7 +3,7 @@
 
 module jamrel_ctrl_cosim (
     input  wire [3:0] in,
-    output wire [2:0] out
+    output wire [4:0] out
 );
 
     jamrel_ctrl ctrl (
@@ -11,7 +11,9 @@ module jamrel_ctrl_cosim (
         .rst(in[2]),
         .bitclk(in[1]),
         .cmp(in[0]),
-        .dump(out[2]),
+        .dump(out[4]),
+        .flush(out[3]),
+        .gear(out[2]),
         .dout(out[1]),
         .valid(out[0])
     );

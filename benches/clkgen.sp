@@ -26,7 +26,8 @@ cph3 ph3 0 100f
 * 50 fF of logic clock pins, of which the stand-in inverters below give about 9 fF
 ccl clk_logic 0 41f
 
-xpg vddp 0 pd rst_logic vdd_logic dump_in dump dout_in dout vdd_logic valid jamrel_pgate
+xpg vddp 0 pd rst_logic vdd_logic dump_in dump dump_in flush dout_in gear dout_in dout vdd_logic valid
++ jamrel_pgate
 
 * stand-in logic
 * Two inverters on vdd_logic move 0.3 pC at every clk_logic edge and drive dump_in and dout_in.
@@ -46,7 +47,8 @@ cvalid valid 0 10f
 * a second power gate with its logic-side inputs floating midway and rst_logic high
 vpf vddf 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 vmid mid 0 pwl(0 {vdd*(1-ramp)/2} 10u {vdd/2})
-xpf vddf 0 0 vddf vdd_logic_float mid dump_float mid dout_float mid valid_float jamrel_pgate
+xpf vddf 0 0 vddf vdd_logic_float mid dump_float mid flush_float mid gear_float mid dout_float mid valid_float
++ jamrel_pgate
 
 .control
 set num_threads=1

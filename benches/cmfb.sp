@@ -26,7 +26,10 @@ rsrcn src in1n 5k
 * loop is in the servo bench. The source adds nothing at DC. Stage 2's vcm has its own
 * pin, so stage 1's loop is left alone, and the layout keeps both sense nets labelled.
 vprobe vcm2 vcm dc 0 ac 1
-xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm2 jamrel_filter
+* the filters' servo in its fast setting, as in the hold; no flush
+vgear gear 0 0
+vflush flush 0 0
+xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm2 jamrel_filter
 
 * the detector as stage 2's load, dump held on, where it loads stage 2 most
 vdump_ctrl dump_ctrl 0 {vdd}

@@ -32,7 +32,10 @@ bsrcn srcn 0 v = {incm} - {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7
 rsrcp srcp inp 5k
 rsrcn srcn inn 5k
 
-xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
+* the filters' servo in its slow setting, as after the hold; no flush
+vgear gear 0 {vdd}
+vflush flush 0 0
+xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm jamrel_filter
 
 * Detector's input as the load
 * The drawn block's configuration voids any row whose bench uses a cell with no layout, so the

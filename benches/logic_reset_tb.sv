@@ -15,7 +15,7 @@ module logic_reset_tb;
     logic rst = 1'bx;
     logic bitclk = 1'b0;
     logic cmp = 1'bx;
-    wire dump, dout, valid;
+    wire dump, flush, gear, dout, valid;
 
     jamrel_ctrl dut (
         .clk(clk),
@@ -23,6 +23,8 @@ module logic_reset_tb;
         .bitclk(bitclk),
         .cmp(cmp),
         .dump(dump),
+        .flush(flush),
+        .gear(gear),
         .dout(dout),
         .valid(valid)
     );
@@ -69,6 +71,8 @@ module logic_reset_tb;
         @(clk);
         repeat (2 * ($rtoi((RELEASE - ASSERT) / (2 * CLOCK_HALF)) + CYCLES_AFTER)) begin
             look("dump", dump);
+            look("flush", flush);
+            look("gear", gear);
             look("dout", dout);
             look("valid", valid);
             @(clk);

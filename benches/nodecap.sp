@@ -19,7 +19,7 @@ rsrcp src inp 5k
 rsrcn src inn 5k
 
 * every phase low, so the mixer shows only its switches' junctions
-xfilter vdd 0 pd inp inn outp outn 0 0 0 0 ib1 ib2 vcm vcm s1p s1n jamrel_filter_probe
+xfilter vdd 0 pd inp inn outp outn 0 0 0 0 0 0 ib1 ib2 vcm vcm s1p s1n jamrel_filter_probe
 
 * stage 2 loaded like the detector's input: 400 kOhm per side to a bypassed midpoint
 xloadp outp loadmid 0 sky130_fd_pr__res_high_po w=0.35 l=400

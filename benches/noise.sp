@@ -27,7 +27,10 @@ vin srcp srcn dc 0 ac 1
 xsrcp srcp in1p 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xsrcn srcn in1n 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
+* the filters' servo in its slow setting, as after the hold; no flush
+vgear gear 0 {vdd}
+vflush flush 0 0
+xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm jamrel_filter
 
 * the detector as stage 2's load, dump held on, where it loads stage 2 most
 vdump_ctrl dump_ctrl 0 {vdd}

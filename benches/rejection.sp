@@ -15,7 +15,10 @@ rsrcn srcn inn 5k
 
 xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
 xclkgen vdd 0 pd clk ph0 ph1 ph2 ph3 clk_logic rst_logic jamrel_clkgen
-xfilter vdd 0 pd inp inn s2p s2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
+* the filters' servo in its slow setting, as after the hold; no flush
+vgear gear 0 {vdd}
+vflush flush 0 0
+xfilter vdd 0 pd inp inn s2p s2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm jamrel_filter
 xdetector vdd 0 pd s2p s2n ibd ithr vdump dump vint jamrel_detector
 
 * the rest of the chain as loads: dump held on, where the detector loads stage 2 most

@@ -23,7 +23,10 @@ rsrcp src in1p 5k
 rsrcn src in1n 5k
 
 vprobe vcm2 vcm dc 0 ac 1
-xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm2 jamrel_filter
+* the filters' servo in its fast setting, as in the hold; no flush
+vgear gear 0 0
+vflush flush 0 0
+xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm2 jamrel_filter
 
 * Servo break
 * A capacitor on stage 2's servo output holds it still in AC and leaves the operating point

@@ -27,8 +27,11 @@ vsrcn srcn 0 sin({incm} {-amplitude} {fin} 0 0 37)
 rsrcp srcp in1p 5k
 rsrcn srcn in1n 5k
 
-xstage1 vdd1 0 pd in1p in1n o1p o1n ph0 ph1 ph2 ph3 ib1 vcm jamrel_stage
-xstage2 vdd2 0 pd o1p o1n o2p o2n ph0 ph1 ph2 ph3 ib2 vcm jamrel_stage
+* the filters' servo in its slow setting, as after the hold; no flush
+vgear gear 0 {vdd}
+vflush flush 0 0
+xstage1 vdd1 0 pd in1p in1n o1p o1n ph0 ph1 ph2 ph3 flush gear ib1 vcm jamrel_stage
+xstage2 vdd2 0 pd o1p o1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib2 vcm jamrel_stage
 
 * the detector as stage 2's load, dump held on, where it loads stage 2 most
 vdump_ctrl dump_ctrl 0 {vdd}
@@ -63,7 +66,7 @@ vron0 ron0 0 0
 vron1 ron1 0 0
 vron2 ron2 0 0
 vron3 ron3 0 0
-xron vdd 0 pd ronin ronin ronp ronn ron0 ron1 ron2 ron3 ibron vcm jamrel_stage
+xron vdd 0 pd ronin ronin ronp ronn ron0 ron1 ron2 ron3 flush gear ibron vcm jamrel_stage
 
 .control
 set num_threads=1

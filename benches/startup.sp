@@ -13,14 +13,14 @@ xbiasb vddb 0 pdinb ib1b ib2b ibdb ithrb vcmb vdumpb jamrel_bias
 
 * the blocks the bias feeds, clocks held: ph0 on, dump on, comparator clock low
 vsa ib1a ib1sa 0
-xfiltera vdda 0 pdina ina inb s2pa s2na vdda 0 0 0 ib1sa ib2a vcma vcma jamrel_filter
+xfiltera vdda 0 pdina ina inb s2pa s2na vdda 0 0 0 0 0 ib1sa ib2a vcma vcma jamrel_filter
 xdeta vdda 0 pdina s2pa s2na ibda ithra vdumpa vdda vinta jamrel_detector
 xcmpa vdda 0 pdina 0 vinta vdumpa qa jamrel_comparator
 vina ina 0 0.9
 vinb inb 0 0.9
 
 vsb ib1b ib1sb 0
-xfilterb vddb 0 pdinb inc ind s2pb s2nb vddb 0 0 0 ib1sb ib2b vcmb vcmb jamrel_filter
+xfilterb vddb 0 pdinb inc ind s2pb s2nb vddb 0 0 0 0 0 ib1sb ib2b vcmb vcmb jamrel_filter
 xdetb vddb 0 pdinb s2pb s2nb ibdb ithrb vdumpb vddb vintb jamrel_detector
 xcmpb vddb 0 pdinb 0 vintb vdumpb qb jamrel_comparator
 vinc inc 0 0.9

@@ -143,7 +143,7 @@ def _head(header, netlist, title):
 # during dump as its load
 FILTER = f"""rsrcp srcp inp {SOURCE_OHMS:g}
 rsrcn srcn inn {SOURCE_OHMS:g}
-xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
+xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 0 vdd ib1 ib2 vcm vcm jamrel_filter
 cs2p outp 0 4f
 cs2n outn 0 4f
 xdetector vdd 0 pd outp outn ibd ithr vdump vdd vint jamrel_detector
@@ -223,7 +223,7 @@ def clkgen_deck(header, netlist, vdd):
     """The clock generator driving the extracted filter's phase lines from a 10 MHz clock."""
     return _head(header, netlist, "model: phase timing of the clock generator") + _clocked(vdd, 0.2) + f"""vinp inp 0 {INPUT_CM}
 vinn inn 0 {INPUT_CM}
-xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 ib1 ib2 vcm vcm jamrel_filter
+xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 0 vdd ib1 ib2 vcm vcm jamrel_filter
 {CONTROL_HEAD}option reltol=1e-3
 tran 0.1n 1.3u 0.8u 0.2n
 wrdata phases.dat v(ph0) v(ph1) v(ph2) v(ph3)

@@ -12,6 +12,8 @@ module jamrel_model (
     output logic dout,
     output logic valid,
     output logic dump,
+    output logic flush,
+    output logic gear,
     output logic cmp,
     output logic clk_logic,
     output logic rst_logic,
@@ -29,7 +31,7 @@ module jamrel_model (
     logic tick = 1'b0;
     real step_s;
     logic [3:0] ph;
-    logic dump_logic, dout_logic, valid_logic;
+    logic dump_logic, flush_logic, gear_logic, dout_logic, valid_logic;
 
     // time step
     initial step_s = STEP_NS * 1e-9;
@@ -67,11 +69,13 @@ module jamrel_model (
 
     jamrel_ctrl ctrl (
         .clk(clk_logic), .rst(rst_logic), .bitclk(bitclk), .cmp(cmp),
-        .dump(dump_logic), .dout(dout_logic), .valid(valid_logic)
+        .dump(dump_logic), .flush(flush_logic), .gear(gear_logic), .dout(dout_logic), .valid(valid_logic)
     );
 
     // isolation: ctrl's outputs are clamped low while its reset is held
     assign dump = dump_logic & !rst_logic;
+    assign flush = flush_logic & !rst_logic;
+    assign gear = gear_logic & !rst_logic;
     assign dout = dout_logic & !rst_logic;
     assign valid = valid_logic & !rst_logic;
 

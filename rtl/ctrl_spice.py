@@ -7,7 +7,7 @@ import re
 import sys
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-PORTS = ["vdd", "vss", "clk", "rst", "bitclk", "cmp", "dump", "dout", "valid"]
+PORTS = ["vdd", "vss", "clk", "rst", "bitclk", "cmp", "dump", "flush", "gear", "dout", "valid"]
 
 
 def with_junctions(line):

@@ -2,17 +2,22 @@
 // We synchronise bitclk to clk and act on its rising edges once the start-up hold is over.
 // At each counted edge the comparator's decision (taken by the comparator at the edge itself)
 // goes to dout, and dump shorts the integrator until DUMP_CYCLES later, so the filters' tail of
-// the previous symbol is not integrated. valid rises with the first decision whose integration
-// began after the hold, so a bit edge that coincides with the enable edge is never counted.
+// the previous symbol is not integrated, and flush empties the filters' capacitors for the first
+// cycle of it. valid rises with the first decision whose integration began after the hold, so a
+// bit edge that coincides with the enable edge is never counted. gear moves the filters' servo
+// to its slow setting late in the hold and stays high until reset.
 module jamrel_ctrl #(
     parameter int HOLD_CYCLES = 43,  // with the two arming cycles, 9 us at 5 MHz
-    parameter int DUMP_CYCLES = 10   // dump ends about 2.5 us after the bit edge
+    parameter int DUMP_CYCLES = 10,  // dump ends about 2.5 us after the bit edge
+    parameter int GEAR_CYCLES = 36   // gear rises about 1.4 us before the hold ends
 ) (
     input  logic clk,
     input  logic rst,
     input  logic bitclk,
     input  logic cmp,
     output logic dump,
+    output logic flush,
+    output logic gear,
     output logic dout,
     output logic valid
 );
@@ -45,14 +50,18 @@ module jamrel_ctrl #(
             state <= HOLD;
             count <= '0;
             dump <= 1'b0;
+            flush <= 1'b0;
+            gear <= 1'b0;
             dout <= 1'b0;
             valid <= 1'b0;
             started <= 1'b0;
         end else begin
+            flush <= 1'b0;
             case (state)
                 HOLD: begin
                     dump <= 1'b1;
                     count <= count + 1'b1;
+                    if (count == COUNT_BITS'(GEAR_CYCLES - 1)) gear <= 1'b1;
                     if (count == COUNT_BITS'(HOLD_CYCLES - 1)) begin
                         state <= ARM;
                         count <= '0;
@@ -74,6 +83,7 @@ module jamrel_ctrl #(
                         valid <= started;
                         started <= 1'b1;
                         dump <= 1'b1;
+                        flush <= 1'b1;
                         count <= '0;
                     end else if (dump && started) begin
                         count <= count + 1'b1;

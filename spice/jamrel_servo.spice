@@ -1,6 +1,6 @@
 * jamrel_servo: common-mode servo on the input devices' gate bias
 
-.subckt jamrel_servo vdd vss pd sense vcm pbias replica_gate gate_bias
+.subckt jamrel_servo vdd vss pd gear sense vcm pbias replica_gate gate_bias
 
 * The output current returns to replica_gate through 60 kOhm, so gate_bias sits at most
 * 30 mV either side of the replica. That covers the replica, sink and load mismatch at

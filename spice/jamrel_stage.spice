@@ -1,6 +1,6 @@
 * jamrel_stage: N-path filter stage, pseudo-differential gm stage into a four-path mixer
 
-.subckt jamrel_stage vdd vss pd inp inn outp outn ph0 ph1 ph2 ph3 ibias vcm
+.subckt jamrel_stage vdd vss pd inp inn outp outn ph0 ph1 ph2 ph3 flush gear ibias vcm
 
 * Every NMOS that follows ibias is built of 0.6/0.35 fingers at 0.5 uA each, because
 * the kit's narrow-width effect breaks current ratios between unequal finger widths.
@@ -107,31 +107,12 @@ xcmfb_n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 
 * Servo
 * Rb returns to gate_bias, which the servo holds near replica_gate
-xservo vdd vss pd sense vcm pbias replica_gate gate_bias jamrel_servo
+xservo vdd vss pd gear sense vcm pbias replica_gate gate_bias jamrel_servo
 
-* Four-path mixer
-* lvt 2.5/0.15: Ron near 1.3 kOhm at ss_cold with the output 130 mV above vcm, and under
-* 3 kOhm at 200 mV, which covers 3 sigma of input offset
-* 14 x 14 um halves: 0.4 pF each, drawn anti-parallel so both sides see one bottom plate
-xswitch_0p outp ph0 plate_0p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xswitch_0n outn ph0 plate_0n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpath_0a plate_0p plate_0n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xpath_0b plate_0n plate_0p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xswitch_1p outp ph1 plate_1p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xswitch_1n outn ph1 plate_1n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpath_1a plate_1p plate_1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xpath_1b plate_1n plate_1p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xswitch_2p outp ph2 plate_2p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xswitch_2n outn ph2 plate_2n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpath_2a plate_2p plate_2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xpath_2b plate_2n plate_2p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xswitch_3p outp ph3 plate_3p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xswitch_3n outn ph3 plate_3n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpath_3a plate_3p plate_3n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xpath_3b plate_3n plate_3p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Mixer
+xmixer vdd vss pd outp outn ph0 ph1 ph2 ph3 flush jamrel_mixer
 
 * Power-down clamps
-* Plates are clamped too, so the path capacitors start every enable empty
 * 0.42/0.25: minimum width, low leakage and junction load
 xclamp_bias ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_pbias pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,13 +120,5 @@ xclamp_cmfb cmfb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=
 xclamp_error error_sense pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_outp outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_outn outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_0p plate_0p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_0n plate_0n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_1p plate_1p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_1n plate_1n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_2p plate_2p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_2n plate_2n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_3p plate_3p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_3n plate_3n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends jamrel_stage
