@@ -16,18 +16,20 @@ module logic_tb;
     localparam int HOLD = 45;  // hold and arming, 9 us at 5 MHz
     localparam int LATENCY = 3;  // two synchroniser flops, then the edge detector's cycle
     localparam int DUMP_CYCLES = 10;
+    localparam int GEAR_CYCLES = 36;  // gear rises at this clk_logic edge of the hold
     localparam real UPDATE = 1000.0;
     localparam real SETTLE = 10.0;
     localparam real SAMPLE = 5.0;
 
-    localparam int DUMP = 0, DOUT = 1, VALID = 2;
-    string names [3] = '{"dump", "dout", "valid"};
+    localparam int DUMP = 0, DOUT = 1, VALID = 2, FLUSH = 3, GEAR = 4;
+    localparam int OUTPUTS = 5;
+    string names [OUTPUTS] = '{"dump", "dout", "valid", "flush", "gear"};
 
     logic clk = 1'b0;
     logic bitclk = 1'b0;
     logic pd;
     real vin = 0.0;
-    wire dout, valid, dump, cmp, clk_logic, rst_logic;
+    wire dout, valid, dump, flush, gear, cmp, clk_logic, rst_logic;
     real v1, v2, vint;
 
     jamrel_model model (
@@ -38,6 +40,8 @@ module logic_tb;
         .dout(dout),
         .valid(valid),
         .dump(dump),
+        .flush(flush),
+        .gear(gear),
         .cmp(cmp),
         .clk_logic(clk_logic),
         .rst_logic(rst_logic),
@@ -118,11 +122,11 @@ module logic_tb;
     endtask
 
     // expected outputs: a value, from a time on, and x where the design leaves an output free
-    logic want [3];
-    real settle [3];
-    int window [3];
-    int failed_in [3];
-    int compared_in [3];
+    logic want [OUTPUTS];
+    real settle [OUTPUTS];
+    int window [OUTPUTS];
+    int failed_in [OUTPUTS];
+    int compared_in [OUTPUTS];
     int failures = 0;
     int decisions = 0;
     int bits_checked = 0;
@@ -141,7 +145,7 @@ module logic_tb;
     endtask
 
     initial
-        for (int which = 0; which < 3; which++) begin
+        for (int which = 0; which < OUTPUTS; which++) begin
             window[which] = 0;
             failed_in[which] = -1;
             compared_in[which] = -1;
@@ -170,7 +174,7 @@ module logic_tb;
 
     always @(posedge pd)
         if (running) begin
-            for (int which = 0; which < 3; which++) expect_output(which, 1'b0, SETTLE);
+            for (int which = 0; which < OUTPUTS; which++) expect_output(which, 1'b0, SETTLE);
             if (!released) fail("rst_logic was never released");
             if (bits_checked != bits_due) fail($sformatf("%0d of %0d bits were checked", bits_checked, bits_due));
             running = 1'b0;
@@ -190,10 +194,16 @@ module logic_tb;
         if (!pd && released) begin
             cycles++;
             if (cycles == 1) expect_output(DUMP, 1'b1, SETTLE);
+            if (cycles == GEAR_CYCLES) begin
+                expect_output(GEAR, 1'b1, SETTLE);
+                $display("  gear due %0.3f us after the enable edge", ($realtime - enable_time) / 1000.0);
+            end
             if (cycles == act_at) begin
                 expect_output(DUMP, 1'b1, SETTLE);
+                expect_output(FLUSH, 1'b1, SETTLE);
                 dump_end = cycles + DUMP_CYCLES;
             end
+            if (cycles == act_at + 1) expect_output(FLUSH, 1'b0, SETTLE);
             if (cycles == dump_end) expect_output(DUMP, 1'b0, SETTLE);
         end
 
@@ -223,11 +233,13 @@ module logic_tb;
     initial begin
         #1.7;
         forever begin
-            logic seen [3];
+            logic seen [OUTPUTS];
             seen[DUMP] = dump;
             seen[DOUT] = dout;
             seen[VALID] = valid;
-            for (int which = 0; which < 3; which++)
+            seen[FLUSH] = flush;
+            seen[GEAR] = gear;
+            for (int which = 0; which < OUTPUTS; which++)
                 if (want[which] !== 1'bx && $realtime >= settle[which]) begin
                     if (which == DOUT && compared_in[which] != window[which] && window[which] == decision_window) begin
                         decisions++;
