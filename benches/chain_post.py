@@ -20,7 +20,8 @@ MARGIN_BEFORE = 5e-9
 
 
 def main(folder, supply):
-    table = measure.read_table(folder / "chain.dat", ["time", "v(dout)", "v(valid)", "v(xdut.vint)", "v(xdut.vdump)", "v(xdut.dump)", "i(vdd)"])
+    table = measure.read_table(folder / "chain.dat", ["time", "v(dout)", "v(valid)", "v(xdut.vint)", "v(xdut.vdump)", "v(xdut.dump)",
+                                                    "v(xdut.flush)", "i(vdd)"])
     time = table["time"]
 
     errors, read, premature = measure.decode(time, table["v(dout)"], table["v(valid)"], supply, DECISIONS, PATTERN, READ_AFTER, DECISIONS[0])
@@ -45,6 +46,10 @@ def main(folder, supply):
     # first counted bit edge, so the RTL's hold and dump counts set this time
     release = measure.pulse_end(time, table["v(xdut.dump)"], supply / 2, ENABLE)
     print(f"dump_release_us = {(release - ENABLE) * 1e6:.3f}")
+
+    # the first flush comes with the first counted bit edge, two dump lengths before the release
+    flush = measure.first_rise(time, table["v(xdut.flush)"], supply / 2, ENABLE)
+    print(f"first_flush_us = {(flush - ENABLE) * 1e6:.3f}")
 
     # ctrl runs in co-simulation here, so its cells' share of the supply is left out
     current = -measure.average(time, table["i(vdd)"], FIRST_BIT, DECISIONS[-1])

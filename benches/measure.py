@@ -81,6 +81,19 @@ def average(time, signal, start, stop):
     return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (stop - start))
 
 
+def first_rise(time, signal, level, start):
+    """Time at which the signal first rises through level after start, interpolated."""
+    if start < time[0] or start > time[-1]:
+        raise MeasureError(f"start {start:g} s is outside the record")
+    after = time >= start
+    t, y = time[after], signal[after] - level
+    rises = np.nonzero((y[:-1] <= 0) & (y[1:] > 0))[0]
+    if len(rises) == 0:
+        raise MeasureError(f"the signal never rises through {level:g} after {start:g} s")
+    index = rises[0]
+    return float(t[index] + (t[index + 1] - t[index]) * -y[index] / (y[index + 1] - y[index]))
+
+
 def pulse_end(time, signal, level, start):
     """Time at which the first pulse above level that rises after start falls again.
 

@@ -157,6 +157,26 @@ def test_read_table_truncated():
         measure.read_table(CASES / "wrdata_truncated.txt", ["time", "v(dout)"])
 
 
+def test_first_rise_known():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(time > 3e-6, 1.8, 0.0) - np.where(time > 4e-6, 1.8, 0.0) + np.where(time > 7e-6, 1.8, 0.0)
+    assert math.isclose(measure.first_rise(time, signal, 0.9, 1e-6), 3e-6 + 5e-9, abs_tol=6e-9)
+    assert math.isclose(measure.first_rise(time, signal, 0.9, 5e-6), 7e-6 + 5e-9, abs_tol=6e-9)
+
+
+def test_first_rise_ignores_a_fall():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(time < 2e-6, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, signal, 0.9, 0.0)
+
+
+def test_first_rise_start_outside():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, time, 0.9, 20e-6)
+
+
 def test_pulse_end_known():
     time = np.linspace(0, 10e-6, 1001)
     signal = np.where((time > 2e-6) & (time < 7e-6), 1.8, 0.0)

@@ -19,9 +19,12 @@ def run_post(script, folder, supply="1.8"):
     return done.returncode, figures, done.stderr
 
 
-def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13.5e-6):
+def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13.5e-6, flush_at=11.5e-6):
     time = np.arange(0, 52.5e-6, 5e-9)
     dump = np.where((time > 1.5e-6) & (time < dump_release), 1.8, 0.0)
+    flush = np.zeros_like(time)
+    for index in range(4):
+        flush[(time > flush_at + index * 10e-6) & (time < flush_at + 0.2e-6 + index * 10e-6)] = 1.8
     dout = np.zeros_like(time)
     valid = np.zeros_like(time)
     vdump = np.full_like(time, 0.85)
@@ -34,8 +37,8 @@ def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13
     if early_valid:
         valid[(time > 3e-6) & (time < 4e-6)] = 1.8
     supply = np.full_like(time, current)
-    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) i(vdd)\n"
-    rows = np.column_stack([time, dout, valid, vint, vdump, dump, supply])
+    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) i(vdd)\n"
+    rows = np.column_stack([time, dout, valid, vint, vdump, dump, flush, supply])
     (folder / "chain.dat").write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
@@ -46,6 +49,7 @@ def test_chain_post_clean(tmp_path):
     assert figures["bit_errors"] == 0
     assert figures["power_without_ctrl_uw"] == 64.8
     assert math.isclose(figures["dump_release_us"], 12.5, abs_tol=0.01)
+    assert math.isclose(figures["first_flush_us"], 10.5, abs_tol=0.01)
     assert figures["margin0_mv"] > 250 and figures["margin1_mv"] > 80
 
 
@@ -65,6 +69,18 @@ def test_chain_post_dump_release_follows_the_record(tmp_path):
     write_chain(tmp_path, [1, 0, 1, 1], dump_release=12.5e-6)
     _, figures, _ = run_post("chain_post.py", tmp_path)
     assert math.isclose(figures["dump_release_us"], 11.5, abs_tol=0.01)
+
+
+def test_chain_post_first_flush_follows_the_record(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], flush_at=10.75e-6)
+    _, figures, _ = run_post("chain_post.py", tmp_path)
+    assert math.isclose(figures["first_flush_us"], 9.75, abs_tol=0.01)
+
+
+def test_chain_post_flush_never_raised(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], flush_at=60e-6)
+    code, figures, error = run_post("chain_post.py", tmp_path)
+    assert code != 0 and "first_flush_us" not in figures and "never rises" in error
 
 
 def test_chain_post_dump_never_released(tmp_path):
