@@ -8,8 +8,11 @@ vclk clksrc 0 pulse(0 {vdd} 25n 1n 1n 49n 100n)
 rclk clksrc clk 1k
 vbit bitsrc 0 pulse(0 {vdd} 1u 2n 2n 4.998u 10u)
 rbit bitsrc bitclk 1k
-vinp inp 0 0.9
-vinn inn 0 0.9
+
+* input at rest through 5 kOhm per side
+vsrc src 0 0.9
+rsrcp src inp 5k
+rsrcn src inn 5k
 
 xdut vdd 0 inp inn clk bitclk pd dout valid jamrel
 cdout dout 0 5f

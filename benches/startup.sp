@@ -8,23 +8,31 @@ xbiasa vdda 0 pdina ib1a ib2a ibda ithra vcma vdumpa jamrel_bias
 
 * ramp case: pd low, supply rises over 10 us
 vddb vddb 0 pwl(0 0 10u {vdd})
-vpdb pdinb 0 0
+vpdb pdb 0 0
+rpdb pdb pdinb 1k
 xbiasb vddb 0 pdinb ib1b ib2b ibdb ithrb vcmb vdumpb jamrel_bias
 
-* the blocks the bias feeds, clocks held: ph0 on, dump on, comparator clock low
+* The blocks the bias feeds, with clocks held: ph0 on, dump on, the comparator's clock, flush
+* and gear low. Every pin is fed through 1 kOhm from its level, the inputs through 5 kOhm.
 vsa ib1a ib1sa 0
-xfiltera vdda 0 pdina ina inb s2pa s2na vdda 0 0 0 0 0 ib1sa ib2a vcma vcma jamrel_filter
-xdeta vdda 0 pdina s2pa s2na ibda ithra vdumpa vdda vinta jamrel_detector
-xcmpa vdda 0 pdina 0 vinta vdumpa qa jamrel_comparator
-vina ina 0 0.9
-vinb inb 0 0.9
+xfiltera vdda 0 pdina ina inb s2pa s2na higha lowa lowa lowa lowa lowa ib1sa ib2a vcma vcma jamrel_filter
+xdeta vdda 0 pdina s2pa s2na ibda ithra vdumpa higha vinta jamrel_detector
+xcmpa vdda 0 pdina lowa vinta vdumpa qa jamrel_comparator
+rhigha vdda higha 1k
+rlowa lowa 0 1k
+vsrca srca 0 0.9
+rina srca ina 5k
+rinb srca inb 5k
 
 vsb ib1b ib1sb 0
-xfilterb vddb 0 pdinb inc ind s2pb s2nb vddb 0 0 0 0 0 ib1sb ib2b vcmb vcmb jamrel_filter
-xdetb vddb 0 pdinb s2pb s2nb ibdb ithrb vdumpb vddb vintb jamrel_detector
-xcmpb vddb 0 pdinb 0 vintb vdumpb qb jamrel_comparator
-vinc inc 0 0.9
-vind ind 0 0.9
+xfilterb vddb 0 pdinb inc ind s2pb s2nb highb lowb lowb lowb lowb lowb ib1sb ib2b vcmb vcmb jamrel_filter
+xdetb vddb 0 pdinb s2pb s2nb ibdb ithrb vdumpb highb vintb jamrel_detector
+xcmpb vddb 0 pdinb lowb vintb vdumpb qb jamrel_comparator
+rhighb vddb highb 1k
+rlowb lowb 0 1k
+vsrcb srcb 0 0.9
+rinc srcb inc 5k
+rind srcb ind 5k
 
 .control
 set num_threads=1
