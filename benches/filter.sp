@@ -1,4 +1,4 @@
-* filter: jamrel_filter alone, two tones at its input and the 5.000 MHz output with no input
+* filter: jamrel_filter alone, three tones at its input and the 5.000 MHz output with no input
 .param incm=0.9 amplitude=1m
 
 vdd vdd 0 {vdd}
@@ -26,9 +26,11 @@ rph1 ph1s ph1 1k
 rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k
 
-* both tones on each side, 1 mV each per side, through 5 kOhm per side
-bsrcp srcp 0 v = {incm} + {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7.0e6*time))
-bsrcn srcn 0 v = {incm} - {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7.0e6*time))
+* The carrier, the tone 2 MHz above and one at twice the clock, 1 mV each per side, through
+* 5 kOhm per side. Each output bin holds only its own tone, because the mixer moves a tone by
+* whole multiples of 5 MHz.
+bsrcp srcp 0 v = {incm} + {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7.0e6*time) + sin(2*pi*10.0e6*time + 1.1))
+bsrcn srcn 0 v = {incm} - {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7.0e6*time) + sin(2*pi*10.0e6*time + 1.1))
 rsrcp srcp inp 5k
 rsrcn srcn inn 5k
 
@@ -84,7 +86,7 @@ let out = v(outp) - v(outn)
 wrdata filter_idle.dat out
 destroy all
 
-* two tones
+* three tones
 alterparam amplitude=1m
 reset
 tran 1n 60.5u 9u 5n

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rejection, in-band gain and the input-referred 5.000 MHz output of the filter bench."""
+"""Rejection at 7 and 10 MHz, in-band gain and the input-referred 5.000 MHz output of the filter bench."""
 
 import math
 import os
@@ -11,10 +11,11 @@ import measure  # noqa: E402
 
 WANTED = 5.02e6
 UNWANTED = 7.0e6
+DOUBLE = 10.0e6
 CLOCK = 5.0e6
 INPUT_PEAK = 2e-3
 
-# 50 us holds whole cycles of 5.02, 7.00 and 5.00 MHz; 10 us holds whole cycles of 5.00 MHz
+# 50 us holds whole cycles of 5.02, 7.00, 10.00 and 5.00 MHz; 10 us holds whole cycles of 5.00 MHz
 TONES = (10e-6, 60e-6)
 IDLE = (10e-6, 20e-6)
 
@@ -27,6 +28,7 @@ def main(folder):
     gain = wanted / INPUT_PEAK
     print(f"gain_db = {20 * math.log10(gain):.3f}")
     print(f"rejection_db = {measure.rejection_db(tones['time'], tones['out'], WANTED, UNWANTED, *TONES):.3f}")
+    print(f"rejection_10mhz_db = {measure.rejection_db(tones['time'], tones['out'], WANTED, DOUBLE, *TONES):.3f}")
 
     # the clock's own frequency at the output, referred to the input by the in-band gain
     spur = measure.tone_amplitude(idle["time"], idle["out"], CLOCK, *IDLE)

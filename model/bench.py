@@ -47,14 +47,18 @@ def write_params(folder, params, squarer, corner):
 
 def characterise_blocks(folder, header, netlist, vdd):
     """Every block run, and the parameters they give."""
-    # stage 2's load differs while the detector dumps, so each state has its own node values
-    for state in characterise.STATES:
-        characterise.ngspice(folder, f"filter_ac_{state}", characterise.filter_ac_deck(header, netlist, vdd, state))
+    # Stage 2's load differs while the detector dumps, so each state has its own node values,
+    # and the hold, with the servo fast, has its own too.
+    for setting in characterise.SETTINGS:
+        characterise.ngspice(folder, f"filter_ac_{setting}", characterise.filter_ac_deck(header, netlist, vdd, setting))
     params = characterise.filter_params(folder, "integrating")
     dumping = characterise.filter_params(folder, "dump")
+    holding = characterise.filter_params(folder, "hold")
     for stage in (1, 2):
         for name in ("ROUT", "CP"):
             params[f"STAGE{stage}_{name}_DUMP"] = dumping[f"STAGE{stage}_{name}"]
+        for name in ("GM", "ROUT", "CP"):
+            params[f"STAGE{stage}_{name}_HOLD"] = holding[f"STAGE{stage}_{name}"]
 
     characterise.ngspice(folder, "clkgen", characterise.clkgen_deck(header, netlist, vdd))
     clock, gap_range = characterise.clkgen_params(folder, vdd)

@@ -17,6 +17,8 @@ SOURCE_OHMS = 5e3
 INPUT_CM = 0.9
 SQUARER_RANGE = 0.4
 SQUARER_STEP = 0.01
+# ctrl raises gear this long after the enable edge (36 cycles of the hold at 5 MHz)
+GEAR_US = 7.8
 
 
 # Arithmetic
@@ -36,6 +38,17 @@ def path_params(frequency, with_path, without_path):
     if series.real <= 0 or series.imag >= 0:
         raise MeasureError(f"path impedance {series:.4g} is not a resistor in series with a capacitor")
     return series.real, -1 / (2 * math.pi * frequency * series.imag)
+
+
+def flush_resistance(frequency, flushed, without_path, rsw):
+    """Resistance of a path capacitor's flush switch, from the node impedance with the path and
+    its flush closed, the node without the path, and the path's switch resistance."""
+    across = 1 / (1 / flushed - 1 / without_path) - rsw
+    admittance = 1 / across
+    # a closed flush switch of a few kOhm carries most of the admittance at the carrier
+    if admittance.real <= 0.01 * abs(admittance):
+        raise MeasureError(f"the flushed path {across:.4g} shows no resistance across its capacitor")
+    return 1 / admittance.real
 
 
 def transconductance(gain, impedance):
@@ -140,10 +153,10 @@ def _head(header, netlist, title):
 
 
 # The source impedance, the extracted filter with the stub to the detector, and the detector
-# during dump as its load
+# during dump as its load. flush and gear are driven by the deck.
 FILTER = f"""rsrcp srcp inp {SOURCE_OHMS:g}
 rsrcn srcn inn {SOURCE_OHMS:g}
-xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 0 vdd ib1 ib2 vcm vcm jamrel_filter
+xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm jamrel_filter
 cs2p outp 0 4f
 cs2n outn 0 4f
 xdetector vdd 0 pd outp outn ibd ithr vdump vdd vint jamrel_detector
@@ -158,8 +171,15 @@ lgate_up_p xdetector.gate_up_p ibd 1k
 lgate_up_n xdetector.gate_up_n ibd 1k
 """
 
-# detector states of the stage-2 load
-STATES = ("dump", "integrating")
+# The stage-2 load in each detector state, and the servo's gear: the detector dumps through the
+# whole hold, where the servo is fast, and the macro decodes with the servo slow.
+SETTINGS = {"integrating": ("integrating", "slow"), "dump": ("dump", "slow"), "hold": ("dump", "fast")}
+
+
+def _logic(vdd, gear):
+    """flush low and gear at its setting, each through 1 kOhm."""
+    level = {"slow": vdd, "fast": 0}[gear]
+    return f"vflush flushsrc 0 dc 0\nrflush flushsrc flush 1k\nvgear gearsrc 0 dc {level}\nrgear gearsrc gear 1k\n"
 
 
 def _biased(vdd, vdump="vdump"):
@@ -181,16 +201,18 @@ xclkgen vdd 0 pd clk ph0 ph1 ph2 ph3 clk_logic rst_logic jamrel_clkgen
 {phases}"""
 
 
-def filter_ac_deck(header, netlist, vdd, state):
+def filter_ac_deck(header, netlist, vdd, setting):
     """The extracted filter, its phases held at DC, from the bias cell and loaded by the
-    detector in one of its states: gains from the source, and each output's impedance with
-    every path open and with each path closed in turn."""
+    detector in one of its states, with the servo in one gear: gains from the source, each
+    output's impedance with every path open and with each path closed in turn, and with ph0 and
+    its capacitor's flush switch closed."""
+    state, gear = SETTINGS[setting]
     load = {"dump": FILTER, "integrating": INTEGRATING}[state]
     phases = "".join(f"vph{k} ph{k} 0 dc 0\ncph{k} ph{k} 0 13f\n" for k in range(4))
     quantities = "let h1 = (v(xfilter.s1p) - v(xfilter.s1n))\nlet h2 = (v(outp) - v(outn))\n"
     out = []
     out.append(_head(header, netlist, "model: filter impedances with the mixer held"))
-    out.append(_biased(vdd) + f"""{phases}vsrcp srcp 0 dc {INPUT_CM} ac 0.5
+    out.append(_biased(vdd) + _logic(vdd, gear) + f"""{phases}vsrcp srcp 0 dc {INPUT_CM} ac 0.5
 vsrcn srcn 0 dc {INPUT_CM} ac 0.5 180
 {load}iinj1 xfilter.s1n xfilter.s1p dc 0 ac 0
 iinj2 outn outp dc 0 ac 0
@@ -198,22 +220,26 @@ iinj2 outn outp dc 0 ac 0
     out.append(CONTROL_HEAD)
 
     def run(name, vector):
-        return f"{AC}\nlet z = {vector}\n{complex_columns(f'{state}_{name}', ['z'])}destroy all\n"
+        return f"{AC}\nlet z = {vector}\n{complex_columns(f'{setting}_{name}', ['z'])}destroy all\n"
 
     # gains with every path open
-    out.append(f"{AC}\n{quantities}{complex_columns(f'{state}_gain', ['h1', 'h2'])}destroy all\n")
+    out.append(f"{AC}\n{quantities}{complex_columns(f'{setting}_gain', ['h1', 'h2'])}destroy all\n")
     out.append("alter vsrcp acmag=0\nalter vsrcn acmag=0\n")
 
     # output impedances, paths open and then one at a time
-    for path in ["open"] + [f"ph{k}" for k in range(4)]:
-        if path != "open":
+    for path in ["open"] + [f"ph{k}" for k in range(4)] + ["flush"]:
+        if path == "flush":
+            out.append(f"alter vph0 dc={vdd}\nalter vflush dc={vdd}\n")
+        elif path != "open":
             out.append(f"alter vph{path[2]} dc={vdd}\n")
         out.append("alter iinj1 acmag=1\n")
         out.append(run(f"z1_{path}", "v(xfilter.s1p) - v(xfilter.s1n)"))
         out.append("alter iinj1 acmag=0\nalter iinj2 acmag=1\n")
         out.append(run(f"z2_{path}", "v(outp) - v(outn)"))
         out.append("alter iinj2 acmag=0\n")
-        if path != "open":
+        if path == "flush":
+            out.append("alter vph0 dc=0\nalter vflush dc=0\n")
+        elif path != "open":
             out.append(f"alter vph{path[2]} dc=0\n")
     out.append(".endc\n.end\n")
     return "".join(out)
@@ -305,7 +331,8 @@ def gain_deck(header, netlist, vdd, gap_ns, frequency=CARRIER, table="filter_gai
     """The extracted filter, a tone at 2 mV peak from the source, loaded by the detector during
     dump. The phases are pulses through 1 kOhm, each rising gap_ns after its quarter-period edge
     (mid-edge) and falling at the next, as the model's clock generator makes them from a 50%
-    clock, so that the model and the filter see the same phases."""
+    clock, so that the model and the filter see the same phases. gear rises as ctrl raises it
+    after an enable edge."""
     rise = gap_ns - 0.5
     width = 50.0 - gap_ns - 1.0
     phases = "".join(f"vph{k} phs{k} 0 pulse(0 {vdd} {50 * k + rise:.4f}n 1n 1n {width:.4f}n 200n)\n"
@@ -314,6 +341,10 @@ def gain_deck(header, netlist, vdd, gap_ns, frequency=CARRIER, table="filter_gai
 vpd pdsrc 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 rpd pdsrc pd 1k
 xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
+vflush flushsrc 0 dc 0
+rflush flushsrc flush 1k
+vgear gearsrc 0 pwl(0 0 {GEAR_US + 0.5:g}u 0 {GEAR_US + 0.502:g}u {vdd})
+rgear gearsrc gear 1k
 {phases}bsrcp srcp 0 v = {INPUT_CM} + 1m * sin(2 * pi * {frequency:.9g} * time + 0.65)
 bsrcn srcn 0 v = {INPUT_CM} - 1m * sin(2 * pi * {frequency:.9g} * time + 0.65)
 {FILTER}{CONTROL_HEAD}save v(outp) v(outn)
@@ -343,14 +374,15 @@ def ngspice(folder, name, deck):
     return log
 
 
-def filter_params(folder, state):
-    """Stage parameters from filter_ac_deck's tables of one detector state."""
-    gains, frequency = read_complex(folder / f"{state}_gain.dat", ["h1", "h2"])
+def filter_params(folder, setting):
+    """Stage parameters from filter_ac_deck's tables of one setting. Each capacitor is seen
+    through two phases, one of each polarity, and takes the mean of the two."""
+    gains, frequency = read_complex(folder / f"{setting}_gain.dat", ["h1", "h2"])
     frequency = float(frequency[0])
     impedance = {}
     for stage in (1, 2):
-        for path in ["open"] + [f"ph{k}" for k in range(4)]:
-            values, _ = read_complex(folder / f"{state}_z{stage}_{path}.dat", ["z"])
+        for path in ["open"] + [f"ph{k}" for k in range(4)] + ["flush"]:
+            values, _ = read_complex(folder / f"{setting}_z{stage}_{path}.dat", ["z"])
             impedance[stage, path] = complex(values["z"][0])
 
     params = {}
@@ -358,10 +390,15 @@ def filter_params(folder, state):
         rout, cp = node_params(frequency, impedance[stage, "open"])
         params[f"STAGE{stage}_ROUT"] = rout
         params[f"STAGE{stage}_CP"] = cp
+        seen = []
         for k in range(4):
             rsw, cn = path_params(frequency, impedance[stage, f"ph{k}"], impedance[stage, "open"])
             params[f"STAGE{stage}_RSW{k}"] = rsw
-            params[f"STAGE{stage}_CN{k}"] = cn
+            seen.append(cn)
+        params[f"STAGE{stage}_C0"] = (seen[0] + seen[2]) / 2
+        params[f"STAGE{stage}_C1"] = (seen[1] + seen[3]) / 2
+        params[f"STAGE{stage}_RFLUSH"] = flush_resistance(frequency, impedance[stage, "flush"],
+                                                          impedance[stage, "open"], params[f"STAGE{stage}_RSW0"])
 
     # stage 1 from the source, stage 2 from stage 1's output
     h1 = complex(gains["h1"][0])

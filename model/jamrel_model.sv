@@ -44,19 +44,23 @@ module jamrel_model (
     jamrel_stage_model #(
         .GM(STAGE1_GM), .ROUT(STAGE1_ROUT), .CP(STAGE1_CP),
         .ROUT_DUMP(STAGE1_ROUT_DUMP), .CP_DUMP(STAGE1_CP_DUMP),
+        .GM_HOLD(STAGE1_GM_HOLD), .ROUT_HOLD(STAGE1_ROUT_HOLD), .CP_HOLD(STAGE1_CP_HOLD),
         .RSW0(STAGE1_RSW0), .RSW1(STAGE1_RSW1), .RSW2(STAGE1_RSW2), .RSW3(STAGE1_RSW3),
-        .CN0(STAGE1_CN0), .CN1(STAGE1_CN1), .CN2(STAGE1_CN2), .CN3(STAGE1_CN3)
+        .C0(STAGE1_C0), .C1(STAGE1_C1), .RFLUSH(STAGE1_RFLUSH)
     ) stage1 (
-        .tick(tick), .step_s(step_s), .enable(!pd), .dumping(dump | pd), .ph(ph), .vin(vin), .vout(v1)
+        .tick(tick), .step_s(step_s), .enable(!pd), .dumping(dump | pd), .gear(gear), .flush(flush), .ph(ph),
+        .vin(vin), .vout(v1)
     );
 
     jamrel_stage_model #(
         .GM(STAGE2_GM), .ROUT(STAGE2_ROUT), .CP(STAGE2_CP),
         .ROUT_DUMP(STAGE2_ROUT_DUMP), .CP_DUMP(STAGE2_CP_DUMP),
+        .GM_HOLD(STAGE2_GM_HOLD), .ROUT_HOLD(STAGE2_ROUT_HOLD), .CP_HOLD(STAGE2_CP_HOLD),
         .RSW0(STAGE2_RSW0), .RSW1(STAGE2_RSW1), .RSW2(STAGE2_RSW2), .RSW3(STAGE2_RSW3),
-        .CN0(STAGE2_CN0), .CN1(STAGE2_CN1), .CN2(STAGE2_CN2), .CN3(STAGE2_CN3)
+        .C0(STAGE2_C0), .C1(STAGE2_C1), .RFLUSH(STAGE2_RFLUSH)
     ) stage2 (
-        .tick(tick), .step_s(step_s), .enable(!pd), .dumping(dump | pd), .ph(ph), .vin(v1), .vout(v2)
+        .tick(tick), .step_s(step_s), .enable(!pd), .dumping(dump | pd), .gear(gear), .flush(flush), .ph(ph),
+        .vin(v1), .vout(v2)
     );
 
     jamrel_detector_model detector (

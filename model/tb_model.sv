@@ -46,8 +46,12 @@ module tb_model;
         void'($value$plusargs("tone=%d", tone));
         void'($value$plusargs("hold=%d", hold));
 
-        // the detector held in dump throughout, as in the extracted filter's gain run
-        if (hold) force dut.dump = 1'b1;
+        // the detector held in dump and the filters never flushed, as in the extracted filter's
+        // gain run
+        if (hold) begin
+            force dut.dump = 1'b1;
+            force dut.flush = 1'b0;
+        end
     end
 
     // 10 MHz clock, its first rise 25 ns before the enable edge as in the chain bench

@@ -54,6 +54,31 @@ def test_path_params_swapped_states_fail():
         characterise.path_params(F, open_node, closed)
 
 
+def flushed(rsw, rflush, c):
+    return rsw + 1 / (1 / rflush + 1j * W * c)
+
+
+def test_flush_resistance_known():
+    open_node = node(366e3, 52.7e-15)
+    closed = 1 / (1 / open_node + 1 / flushed(1053.0, 3.2e3, 1.6e-12))
+    assert characterise.flush_resistance(F, closed, open_node, 1053.0) == pytest.approx(3.2e3, rel=1e-6)
+
+
+def test_flush_resistance_follows_the_switch_resistance():
+    open_node = node(366e3, 52.7e-15)
+    closed = 1 / (1 / open_node + 1 / flushed(2000.0, 3.2e3, 1.6e-12))
+    # taking the wrong switch resistance moves the answer, it does not hide in the capacitor
+    assert characterise.flush_resistance(F, closed, open_node, 1053.0) != pytest.approx(3.2e3, rel=0.05)
+    assert characterise.flush_resistance(F, closed, open_node, 2000.0) == pytest.approx(3.2e3, rel=1e-6)
+
+
+def test_flush_resistance_without_flush_fails():
+    open_node = node(366e3, 52.7e-15)
+    closed = 1 / (1 / open_node + 1 / path(1053.0, 1.6e-12))
+    with pytest.raises(MeasureError):
+        characterise.flush_resistance(F, closed, open_node, 1053.0)
+
+
 def test_transconductance_known():
     z = node(366e3, 52.7e-15)
     assert characterise.transconductance(-29.4e-6 * z, z) == pytest.approx(29.4e-6, rel=1e-9)

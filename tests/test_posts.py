@@ -127,9 +127,10 @@ def test_rejection_post_garbled(tmp_path):
     assert code != 0 and "rejection_db" not in figures
 
 
-def write_filter(folder, wanted=0.1, unwanted=1e-3, clock=2e-4, idle_file=True):
+def write_filter(folder, wanted=0.1, unwanted=1e-3, clock=2e-4, idle_file=True, double=3e-4):
     time = np.arange(9e-6, 60.5e-6, 1e-9)
-    out = wanted * np.sin(2 * math.pi * 5.02e6 * time) + unwanted * np.cos(2 * math.pi * 7e6 * time)
+    out = (wanted * np.sin(2 * math.pi * 5.02e6 * time) + unwanted * np.cos(2 * math.pi * 7e6 * time)
+           + double * np.sin(2 * math.pi * 10e6 * time + 0.3))
     (folder / "filter_tones.dat").write_text("time out\n" + "\n".join(f"{t:.12e} {x:.12e}" for t, x in zip(time, out)) + "\n")
     if idle_file:
         time = np.arange(9e-6, 20.5e-6, 1e-9)
@@ -143,6 +144,7 @@ def test_filter_post_known_answer(tmp_path):
     assert code == 0
     assert math.isclose(figures["gain_db"], 20 * math.log10(50), abs_tol=0.01)
     assert math.isclose(figures["rejection_db"], 40.0, abs_tol=0.01)
+    assert math.isclose(figures["rejection_10mhz_db"], 20 * math.log10(0.1 / 3e-4), abs_tol=0.01)
     # 0.2 mV at the output over a gain of 50 is 4 uV at the input
     assert math.isclose(figures["clock_tone_input_mv"], 0.004, rel_tol=0.01)
 
@@ -157,3 +159,10 @@ def test_filter_post_missing_idle_record(tmp_path):
     write_filter(tmp_path, idle_file=False)
     code, figures, error = run_post("filter_post.py", tmp_path)
     assert code != 0 and "clock_tone_input_mv" not in figures and "filter_idle.dat" in error
+
+
+def test_filter_post_10mhz_above_the_carrier_reads_negative(tmp_path):
+    write_filter(tmp_path, double=0.2)
+    code, figures, _ = run_post("filter_post.py", tmp_path)
+    assert code == 0
+    assert math.isclose(figures["rejection_10mhz_db"], -6.021, abs_tol=0.01)
