@@ -1,14 +1,19 @@
-* cmfb: common-mode loop of filter stage 2 in the chain, phase margin from its vcm input
-.param incm=0.9
+* cmfb: both common-mode loops of both filter stages by double injection, in each servo gear
+.include header.spice
+.include filter_loops.spice
+.param gear=0
 
 vdd vdd 0 {vdd}
-vpd pd 0 0
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
 xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
 
-* Mixer frozen for this small-signal run: ph0 held on, the other phases off
+* ph0 and ph2 held on together
+* The cross-coupled mixer then ties outp to outn through its switches, as the running mixer
+* does at DC. With one phase held, each stage would keep its full differential DC gain.
 vph0 ph0s 0 {vdd}
 vph1 ph1s 0 0
-vph2 ph2s 0 0
+vph2 ph2s 0 {vdd}
 vph3 ph3s 0 0
 rph0 ph0s ph0 1k
 rph1 ph1s ph1 1k
@@ -16,68 +21,81 @@ rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k
 
 * input at rest through 5 kOhm per side
-vsrc src 0 {incm}
-rsrcp src in1p 5k
-rsrcn src in1n 5k
+vsrc src 0 0.9
+rsrcp src inp 5k
+rsrcn src inn 5k
 
-* Loop probe
-* The error amplifier and the servo compare sense with vcm symmetrically, so with
-* H = v(sense)/v(vcm2) the gain of both loops together is T = H/(1 - H). The servo's own
-* loop is in the servo bench. The source adds nothing at DC. Stage 2's vcm has its own
-* pin, so stage 1's loop is left alone, and the layout keeps both sense nets labelled.
-vprobe vcm2 vcm dc 0 ac 1
-* the filters' servo in its fast setting, as in the hold; no flush
-vgear gear 0 0
-vflush flush 0 0
-xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm2 jamrel_filter
+* servo gear from the bench, no flush
+vgear gearsrc 0 {gear*vdd}
+rgear gearsrc gear 1k
+vflush flushsrc 0 0
+rflush flushsrc flush 1k
+
+xfilter vdd 0 pd inp inn outp outn ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm
++ load0 drive0 load1 drive1 load2 drive2 load3 drive3 jamrel_filter_loops
+
+* Break points: stage 1 fast loop, stage 1 servo, stage 2 fast loop, stage 2 servo
+* At zero both sources leave their loop closed, so each run has every other loop closed.
+vinj0 load0 drive0 dc 0 ac 0
+iinj0 0 load0 dc 0 ac 0
+vinj1 load1 drive1 dc 0 ac 0
+iinj1 0 load1 dc 0 ac 0
+vinj2 load2 drive2 dc 0 ac 0
+iinj2 0 load2 dc 0 ac 0
+vinj3 load3 drive3 dc 0 ac 0
+iinj3 0 load3 dc 0 ac 0
 
 * the detector as stage 2's load, dump held on, where it loads stage 2 most
-vdump_ctrl dump_ctrl 0 {vdd}
-xdetector vdd 0 pd o2p o2n ibd ithr vdump dump_ctrl vint jamrel_detector
+vdumpsrc dumpsrc 0 {vdd}
+rdumpsrc dumpsrc dump 1k
+xdetector vdd 0 pd outp outn ibd ithr vdump dump vint jamrel_detector
 
 * wire loads between blocks, as in the top netlist
 cph0 ph0 0 13f
 cph1 ph1 0 13f
 cph2 ph2 0 13f
 cph3 ph3 0 13f
-cs2p o2p 0 4f
-cs2n o2n 0 4f
+cs2p outp 0 4f
+cs2n outn 0 4f
 cvcm vcm 0 20f
 
 .control
 set num_threads=1
-save v(vcm2) v(xfilter.xstage2.sense) v(o2p) v(o2n) v(vcm)
-op
-let cm_error_mv = 1000*(v(xfilter.xstage2.sense) - v(vcm2))
-echo "cm_error_mv = $&cm_error_mv"
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xfilter.s1p) v(xfilter.s1n) v(vcm)
++ v(load0) v(load1) v(load2) v(load3) vinj0#branch vinj1#branch vinj2#branch vinj3#branch
 
-ac dec 50 100 1g
-let h = v(xfilter.xstage2.sense)/v(vcm2)
-let loop = h/(1 - h)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-
-let ugf = -1
-meas ac ugf when loop_db=0 fall=1
-if ugf > 0
-  meas ac phase_at_ugf find loop_deg at=$&ugf
-  let phase_margin_deg = 180 + phase_at_ugf
-  * cph can end a turn away under mismatch; fold the margin into one turn
-  while phase_margin_deg > 180
-    let phase_margin_deg = phase_margin_deg - 360
+* Injection runs
+* Run 1 has the voltage source at 1, run 2 the current source.
+foreach gear 0 1
+  alterparam gear=$gear
+  reset
+  foreach loop 0 1 2 3
+    alter vinj$loop acmag=1
+    ac dec 25 10 1g
+    let vx_re = real(v(load$loop))
+    let vx_im = imag(v(load$loop))
+    let ix_re = real(i(vinj$loop))
+    let ix_im = imag(i(vinj$loop))
+    wrdata tian_{$gear}_{$loop}_1.dat vx_re vx_im ix_re ix_im
+    alter vinj$loop acmag=0
+    alter iinj$loop acmag=1
+    ac dec 25 10 1g
+    let vx_re = real(v(load$loop))
+    let vx_im = imag(v(load$loop))
+    let ix_re = real(i(vinj$loop))
+    let ix_im = imag(i(vinj$loop))
+    wrdata tian_{$gear}_{$loop}_2.dat vx_re vx_im ix_re ix_im
+    alter iinj$loop acmag=0
   end
-  while phase_margin_deg <= -180
-    let phase_margin_deg = phase_margin_deg + 360
-  end
-  let unity_gain_mhz = ugf/1e6
-  let dc_loop_gain_db = loop_db[0]
-  echo "unity_gain_mhz = $&unity_gain_mhz"
-  echo "dc_loop_gain_db = $&dc_loop_gain_db"
-  echo "phase_margin_deg = $&phase_margin_deg"
-else
-  * a loop whose gain never reaches 0 dB has no phase margin to print, and its row fails
-  let dc_loop_gain_db = loop_db[0]
-  echo "dc_loop_gain_db = $&dc_loop_gain_db"
 end
+
+* Output common mode in the slow gear, in which the filter decodes
+op
+let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let stage1_cm_error_mv = 1000*((v(xfilter.s1p) + v(xfilter.s1n))/2 - v(vcm))
+echo "cm_error_mv = $&cm_error_mv"
+echo "stage1_cm_error_mv = $&stage1_cm_error_mv"
 .endc
 .end

@@ -646,3 +646,144 @@ Fix
 Run
    ``signoff sim signoff/jamrel.toml model --corner tt``; the three variants of its gain deck
    by hand with ngspice on the bench's netlists (scratch, not kept).
+
+Common-mode loops: margins that belong to no loop
+-------------------------------------------------
+Symptom
+   The cmfb and servo benches read the loop gain as T = H/(1 - H), with H the response from
+   vcm2 to stage 2's sense node. H at DC came out at 1.12 at ss_cold, which no stable single
+   loop gives, and the margins they printed (47.9 to 65.9 degrees over the corners and 13.8 in
+   the worst of 30 seeds at ss_cold for the fast loop, 46.0 to 74.6 for the servo) belong to
+   no loop.
+Cause
+   The identity holds only for one loop whose reference enters exactly as its feedback does.
+   Both loops sense the same node, and the servo's current also moves replica_gate, which sets
+   the loads and the error amplifier's tails.
+Fix
+   The cmfb bench now breaks each loop of each stage at one point where a low impedance drives
+   a high one (the fast loop at the gates of the common-mode loads, the servo at the gate of its
+   output device) and combines a voltage and a current injection there (Tian's method), with
+   the other loop closed and ph0 and ph2 held on. Measured this way, the landed design (the
+   per-path mixer on the second drawing, extracted) has no pair of loops that both cross
+   unity. With the servo closed the fast loop is in weak positive feedback at DC (about
+   -25 dB at 180 degrees) and rises through unity only near 3 to 5 MHz, and only in stage 1.
+   The servo stays below unity everywhere with the fast loop closed. Its gain is about
+   -1.9 dB at DC. The worst-of-all figure is therefore printed at no corner and in no seed.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 30
+
+      * - Loop, with the other closed
+        - tt
+        - ss_cold
+        - ff_hot
+        - ss_cold, 30 seeds
+      * - stage-1 fast loop: unity gain, margin
+        - 3.65 MHz, 94.9 deg
+        - 2.94 MHz, 100.1 deg
+        - 4.45 MHz, 90.4 deg
+        - crosses in 26 seeds: 1.99 to 3.54 MHz, 83.3 to 131.4 deg
+      * - stage-2 fast loop
+        - no crossing (peak -3.0 dB)
+        - no crossing (-4.1 dB)
+        - no crossing (-2.4 dB)
+        - crosses in 2 seeds: 2.85 and 3.15 MHz, 144.7 and 113.4 deg
+      * - stage-1 servo
+        - no crossing (peak -1.4 dB)
+        - no crossing (-0.9 dB)
+        - no crossing (-1.4 dB)
+        - crosses in 5 seeds: 0.28 to 0.35 MHz, 99.0 to 115.2 deg
+      * - stage-2 servo
+        - no crossing (peak -1.9 dB)
+        - no crossing (-1.8 dB)
+        - no crossing (-1.9 dB)
+        - crosses in no seed
+      * - fast loop gain at DC (stage 1)
+        - -24.6 dB
+        - -27.0 dB
+        - -25.0 dB
+        - -48.4 to -10.5 dB
+      * - cmfb_phase_margin, old bench
+        - 65.9 deg
+        - 47.9 deg
+        - 65.3 deg
+        - 13.8 deg worst
+      * - servo_phase_margin, old bench
+        - 62.5 deg
+        - 74.6 deg
+        - 46.0 deg
+        -
+
+   The stage-2 output common mode over the same 30 seeds, with ph0 and ph2 on, was -100.6 to
+   +44.4 mV from vcm (stage 1: -115.5 to +65.4 mV). The landed servo has no gear, so both
+   settings gave the same figures. The loops are being redesigned, and the rows
+   cmfb_phase_margin, servo_phase_margin and cmfb_margin_mismatch stay open until then.
+Run
+   The new cmfb bench on the landed tree (ba15a99), built with ``make build``, its extracted
+   filter given the flush and gear pins that the bench expects (unconnected):
+   ``signoff sim signoff/jamrel.toml cmfb --corner C`` at tt, ss_cold and ff_hot, and
+   ``--samples 30`` at ss_cold, 11 s of CPU a sample.
+
+Common-mode loops on the cross-coupled mixer, before the new servo
+------------------------------------------------------------------
+Symptom
+   On the schematic with the cross-coupled mixer (the servo's gear not yet built), the cmfb
+   bench prints no worst margin at any corner or in any seed, the common-mode rows miss 50 mV,
+   and a 5 mV step on stage 2's reference overshoots by up to 102% at ss_cold.
+Cause
+   The loops are those of the landed design (see "Common-mode loops: margins that belong to no
+   loop"). Neither servo reaches unity gain with the fast loop closed, and stage 2's fast loop
+   stays below unity with the servo closed. A loop that stays just under unity near half a
+   turn of phase still rings, which is what the worst step seeds show. The replica and sink
+   mismatch still sets the common-mode error.
+Fix
+   None in these benches. The bias, error amplifier and servo are being redesigned, and the
+   rows stay open until the new circuit is measured.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure (schematic)
+        - tt
+        - ss_cold
+        - ff_hot
+      * - stage-1 fast loop, nominal: unity gain, margin
+        - 6.69 MHz, 96.5 deg
+        - 5.00 MHz, 105.9 deg
+        - 8.55 MHz, 91.4 deg
+      * - peak gain of stage 2's fast loop and of the servos, nominal
+        - -3.7; -1.5 and -1.9 dB
+        - -4.7; -1.1 and -1.8 dB
+        - -3.3; -1.5 and -1.9 dB
+      * - loops that cross unity over 30 seeds, worst margin
+        - stage-1 fast in 30, stage-1 servo in 2; 81.2 deg
+        - stage-1 fast in 26, stage-1 servo in 7; 82.9 deg
+        - stage-1 fast in 30; 79.6 deg
+      * - stage-2 output common mode at 3 sigma, mV
+        - -115.9 to +103.8
+        - -168.4 to +132.7
+        - -105.5 to +101.2
+      * - step overshoot, worst of 30 seeds
+        -
+        - 102.2% (five seeds over 20%)
+        - 0.56%
+      * - worst output against vcm over 30 seeds (80 mV)
+        - 111.5 mV
+        - 216.5 mV
+        - 95.8 mV
+      * - worst cascode margin and switch Ron at the top of the swing
+        - 150.0 mV, 0.81 kOhm
+        - 10.4 mV, 1.75 kOhm
+        - 226.9 mV, 0.69 kOhm
+
+   A transient with the phases running (sample 1 at each corner) put the outputs' means within
+   3.5 mV of the operating point with ph0 and ph2 on. It also showed a common-mode kick at each
+   phase edge, up to 0.1 V down on the stage-1 outputs and 0.19 V up on the stage-2 outputs at
+   ff_hot, which decays in about 20 ns and which the headroom estimate does not include.
+Run
+   ``signoff sim signoff/jamrel.toml cmfb --corner tt,ss_cold,ff_hot --schematic``,
+   ``signoff sim signoff/jamrel_review.toml cmfb --corner tt,ss_cold,ff_hot --samples 30
+   --schematic``, the same for cm_step at ss_cold and ff_hot and for stage_offset, and
+   stage_offset_running with ``--samples 2`` at each corner.
