@@ -57,9 +57,11 @@ def test_switch_current_takes_its_sign_from_vds():
     assert current == pytest.approx(-0.5e-6 + 0.25e-6)
 
 
-def operating_point(stages, high=0.62, low=0.50, vcm=0.55, current=1e-6):
+def operating_point(stages, high=0.62, low=0.50, vcm=0.55, current=1e-6, swapped=False):
     values = {"vcm_v": vcm}
     levels = {"stage1_outp": vcm + 0.01, "stage1_outn": vcm - 0.01, "stage2_outp": high, "stage2_outn": low}
+    if swapped:
+        levels["stage2_outp"], levels["stage2_outn"] = low, high
     for stage in stages:
         for side in ("outp", "outn"):
             name = f"stage{stage.number}_{side}"
@@ -74,14 +76,14 @@ def operating_point(stages, high=0.62, low=0.50, vcm=0.55, current=1e-6):
     return values
 
 
-@pytest.mark.parametrize("high, low", [(0.62, 0.50), (0.60, 0.47)])
-def test_headroom_from_a_known_operating_point(high, low):
+@pytest.mark.parametrize("high, low, swapped", [(0.62, 0.50, False), (0.60, 0.47, False), (0.62, 0.50, True)])
+def test_headroom_from_a_known_operating_point(high, low, swapped):
     stages = stage_offset.find_stages(HIERARCHICAL)
-    figures, (top, number, side) = stage_offset.headroom(stages, operating_point(stages, high, low))
+    figures, (top, number, side) = stage_offset.headroom(stages, operating_point(stages, high, low, swapped=swapped))
     assert figures["stage2_offset_current_ua"] == pytest.approx(1.0)
     assert figures["stage2_ripple_mv"] == pytest.approx(8.0)
     assert figures["offset_mv"] == pytest.approx(1e3 * max(high - 0.55, 0.55 - low))
-    assert (number, side) == (2, "outp")
+    assert (number, side) == (2, "outn" if swapped else "outp")
     assert top == pytest.approx(high + 0.008 + 0.062)
     # the lowest output's cascode, less the ripple and half the signal
     assert figures["cascode_margin_mv"] == pytest.approx(1e3 * (low - 0.2 - 0.1 - 0.008 - 0.062))
