@@ -646,3 +646,70 @@ Fix
 Run
    ``signoff sim signoff/jamrel.toml model --corner tt``; the three variants of its gain deck
    by hand with ngspice on the bench's netlists (scratch, not kept).
+
+Layout: plate tracks of the cross-coupled mixer out of balance
+---------------------------------------------------------------
+Symptom
+   On the first drawing of the cross-coupled mixer, the extraction gave stage 1's plate a0
+   21.2 fF to vss against 25.7 fF on b0, and 13.1 fF from a0 to a1 against 4.3 fF from b0
+   to b1.
+Cause
+   The mixer channel packed the four plate tracks by the left-edge rule, so b0 ran beside
+   the vss track and a0 beside a1, each for about 95 um, and the tracks had unequal spans.
+Fix
+   Fixed rows in the mixer channel: each capacitor's two plate tracks run side by side
+   between vss tracks, and all four span the same length. The plates then carry 29.2, 27.2,
+   28.0 and 29.0 fF to vss (a0, b0, a1, b1), 3.90 fF from a0 to a1 against 3.87 fF from b0
+   to b1, and 9.0 fF from a0 to b1 against 10.2 fF from b0 to a1, which the array's own
+   wiring sets.
+Run
+   ``make extract``, with the coupling capacitors of the extraction summed by net (a scratch
+   script, not kept).
+
+Layout: output node capacitance and rejection, cross-coupled mixer
+-------------------------------------------------------------------
+Symptom
+   The drawing of the cross-coupled mixer put 104.9 fF on a stage-1 output besides the mixer
+   at tt, against 50 fF, and the filter bench's rejection at ff_hot was 37.10 dB, against
+   the 40 dB stretch row.
+Cause
+   With every wiring capacitor on s1p and s1n taken out of the extraction, the node still
+   carries 63.0 fF from its devices and the next stage's gate. Of the wiring, 22 fF goes to
+   vss, about 10 fF of it the bottom plate of stage 2's coupling capacitor (Magic gives a
+   lone 22.2 um MIM 9.9 fF on its bottom plate and 3.2 fF on its top plate), 4.9 fF to vdd
+   and 4.7 fF to the other output, which the differential test current counts twice. The
+   long straps of the 0.5/4 loads hold most of the rest. The rejection above the centre
+   follows the node through the detuning.
+Fix
+   Three attempts, each checked by DRC, LVS and the nodecap bench at tt. First, the plate
+   tracks between vss tracks (104.9 fF, rejection 37.13 dB at ff_hot). Second, no drop of
+   another group beside an output drop, which pushed the mixer right and lengthened the
+   output tracks (106.0 fF), taken back. Third, the flush switches beside the array instead
+   of in the switch row, which made each stage 8 um narrower (103.8 fF, 37.13 dB). The rows
+   stay open, because the limit needs a change of the circuit: turning the coupling
+   capacitors over would move about 6.7 fF off each node, and the rest needs smaller
+   devices on it.
+Run
+   ``signoff run signoff/jamrel_filter.toml --only drc,lvs`` and ``signoff sim
+   signoff/jamrel_filter.toml nodecap --corner tt`` after each drawing, ``filter --corner
+   ff_hot`` after the first drawing and the first and third attempts; the node without its
+   wiring by hand with ngspice on the nodecap bench's netlist (scratch, not kept).
+
+Layout: phase feed and gear beside the input gates
+--------------------------------------------------
+Symptom
+   The drawing of the cross-coupled mixer gave 0.0067 mV at 5.000 MHz referred to the input
+   at tt, where the four-path drawing gave 0.0027 mV (the schematic gives under 1e-8 mV).
+   Its extraction also showed 104 aF from gear onto each stage's gate_p and none onto
+   gate_n.
+Cause
+   The phase feed ran 1.5 um above the vdd rail, over stage 2's input column, and put 9.6,
+   5.5 and 3.5 aF from ph0, ph1 and ph2 onto stage 2's gate_n and nothing onto its gate_p.
+   gear rose to the spine beside the vss and pd drops and crossed gate_p's track.
+Fix
+   The phase feed 7.5 um above the vdd rail, where no phase couples to any gate node (at
+   4.5 um ph0 still gave 3.5 aF and the tone was 0.0044 mV), and gear rises between the
+   first two resistor groups, where it couples only to gate_bias, which both sides share.
+Run
+   ``make extract`` with the coupling capacitors summed by net (a scratch script, not kept),
+   and ``signoff sim signoff/jamrel_filter.toml filter --corner tt`` after each change.

@@ -1,4 +1,5 @@
 # jamrel_filter layout: both N-path stages, drawn layer by layer with klayout.db
+import math
 import sys
 from pathlib import Path
 
@@ -151,6 +152,8 @@ def mos_group(pen, x0, spec, columns):
     # diffusion lies more than 7 um from a tap (latch-up rules want 15 um).
     tap_height = max(w, 0.6)
     gap = spec.get("gap", 0.6)
+    # diffusion between gates; wider where each gate takes its own via1
+    space = spec.get("space", 0.28)
     implant, other = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
 
     def tap(x):
@@ -178,19 +181,19 @@ def mos_group(pen, x0, spec, columns):
             continue
         gates, regions = island
         fingers = len(gates)
-        width = 0.58 + fingers * l + (fingers - 1) * 0.28
+        width = 0.58 + fingers * l + (fingers - 1) * space
         if run_last is not None and x + width - run_first > 14.0:
             close(run_first, run_last)
             x = tap(run_last + 0.4)
             run_first = x
         pen.rect("diff", x, 0, x + width, w)
-        centers = [x + 0.145] + [x + 0.29 + k * (l + 0.28) + l + 0.14 for k in range(fingers - 1)] + [x + width - 0.145]
+        centers = [x + 0.145] + [x + 0.29 + k * (l + space) + l + space / 2 for k in range(fingers - 1)] + [x + width - 0.145]
         for center, net in zip(centers, regions):
             start = licon_column(pen, center, 0, w)
             pen.rect("li", center - 0.085, start - 0.08, center + 0.085, strap_y["region", net] + 0.16)
             contacts["region", net].append(center)
         for k, net in enumerate(gates):
-            gx = x + 0.29 + k * (l + 0.28)
+            gx = x + 0.29 + k * (l + space)
             center = gx + l / 2
             pad = max(l, GATE_PAD)
             pen.rect("poly", gx, -0.56, gx + l, w + 0.13)
@@ -500,22 +503,32 @@ TRANSISTOR_ROWS = [
      ("mos", dict(PFET, tap="tail", lvt=True, w=2, l=2, islands=[(["sense", "vcm"], ["mirror", "tail", "gate_bias"])]))],
 ]
 
-# Mixer order 0p 1p 2p 3p 0n 1n 2n 3n at a 2 um pitch: each phase line taps the middle
-# of its two switches, so every switch sees the same length of line.
-PATHS = [(k, side) for side in "pn" for k in range(4)]
-SWITCH_PITCH = 2.0
-SWITCHES = dict(NFET, lvt=True, w=2.5, l=0.15, each_gate=True, gap=SWITCH_PITCH - 0.73,
-                straps=[("outp", "outn")] + [(f"plate_{k}p", f"plate_{k}n") for k in range(4)] + ["vss"],
-                islands=[([f"ph{k}"], [f"plate_{k}{side}", f"out{side}"]) for k, side in PATHS[:4]] + ["tap"]
-                + [([f"ph{k}"], [f"plate_{k}{side}", f"out{side}"]) for k, side in PATHS[4:]])
-PLATE_CLAMPS = dict(NFET, w=0.42, l=0.25,
-                    islands=[fingers(1, f"plate_{k}{side}", "pd", "vss") for k, side in PATHS])
+# Mixer
+# Each island holds the two switches of one plate around their shared plate diffusion,
+# outp on the left, outn on the right. The b half is the a half moved sideways with
+# outp and outn swapped, so each phase line taps the middle of its two switches and
+# every trunk has the same length. Each half keeps its own output straps, the nearer row
+# for the output on its left, so outp and outn each get one strap on either row.
+PLATES = ("a0", "b0", "a1", "b1")
+PHASES = ("ph0", "ph1", "ph2", "ph3")
+SWITCH = dict(NFET, lvt=True, w=2.5, l=0.15, each_gate=True, space=0.7, gap=0.6)
+SWITCHES_A = dict(SWITCH, straps=["outp", "outn", "a0", "a1", "vss"], islands=[
+    (["ph0", "ph2"], ["outp", "a0", "outn"]),
+    (["ph1", "ph3"], ["outp", "a1", "outn"])])
+SWITCHES_B = dict(SWITCH, straps=["outn", "outp", "b0", "b1", "vss"], islands=[
+    (["ph0", "ph2"], ["outn", "b0", "outp"]),
+    (["ph1", "ph3"], ["outn", "b1", "outp"])])
+FLUSH = dict(NFET, lvt=True, w=0.42, l=0.15, each_gate=True, straps=["a0", "b0", "a1", "b1", "vss"],
+             islands=[(["flush"], ["a0", "b0"]), (["flush"], ["a1", "b1"])])
+PLATE_CLAMPS = dict(NFET, w=0.42, l=0.25, islands=[fingers(1, plate, "pd", "vss") for plate in PLATES])
 
 
-def place_band(pen, x0, items, columns, gap=2.0):
-    """Items side by side from x0, each hanging from y = 0 away from the channel."""
+def place_band(pen, x0, items, columns, gap=2.0, edges=None):
+    """Items side by side from x0, each hanging from y = 0 away from the channel. edges, if
+    given, collects each item's left and right x."""
     pins, x, depth = [], x0, 0.0
     for kind, spec in items:
+        left = x
         if kind == "res":
             right, found, lowest = res_group(pen.moved(0, -0.4), x + 0.5, spec, columns)
             depth = min(depth, lowest - 0.4)
@@ -526,6 +539,8 @@ def place_band(pen, x0, items, columns, gap=2.0):
             right, found, _ = mos_group(pen.moved(0, -top - 0.3), x, spec, columns)
             depth = min(depth, bottom - top - 0.3)
         pins += found
+        if edges is not None:
+            edges.append((left, right))
         x = right + gap
     return x, pins, depth
 
@@ -547,12 +562,20 @@ UNIT = 14.0
 RING = 3.0
 
 
+# Top and bottom plate of each unit, upper row first. C0 and C1 each take two units a row,
+# two each way round, in columns that put both centroids at the array's centre. Moving a
+# unit two columns swaps its plates, which is what the b half of the switches does too.
+ARRAY = [
+    [("a0", "b0"), ("a1", "b1"), ("b0", "a0"), ("b1", "a1")],
+    [("b1", "a1"), ("b0", "a0"), ("a1", "b1"), ("a0", "b0")],
+]
+
+
 def path_array(pen):
-    """Eight 14 um halves in two rows, row 1 holding 0a 1a 2a 3a and row 0 3b 2b 1b 0b, so
-    each path's pair is point-symmetric about the array centre, inside a ring of shorted
-    dummy strips tied to vss. Pins come out at the top edge; the ring also drops to y = 0."""
+    """Eight 14 um units in two rows as ARRAY sets them, inside a ring of shorted dummy
+    strips tied to vss. Pins come out at the top edge; the ring also drops to y = 0."""
     columns = [6.35 + 16 * c for c in range(4)]
-    rows = [5.0, 21.0]
+    rows = [21.0, 5.0]
     top_ring = 37.0
     top_edge = top_ring + RING + 1.9
     pins, down = [], []
@@ -566,15 +589,15 @@ def path_array(pen):
             pen.rect("met4", x1, y1, x2, y2)
         pins.append(pin_at(pen, top_net, wire[-1][0] + 0.15, top_edge, "met4"))
 
-    for c, x in enumerate(columns):
-        k = c
-        unit(x, rows[1], f"plate_{k}p", f"plate_{k}n", x + 2.65,
-             [(x + 6.85, rows[1] + UNIT, x + 7.15, top_edge)])
-        k = 3 - c
-        unit(x, rows[0], f"plate_{k}n", f"plate_{k}p", x + 10.65,
-             [(x + 13.2, rows[0] + UNIT, x + 13.5, rows[0] + UNIT + 1.15),
-              (x + 13.2, rows[0] + UNIT + 0.85, x + 15.15, rows[0] + UNIT + 1.15),
-              (x + 14.85, rows[0] + UNIT + 0.85, x + 15.15, top_edge)])
+    # The lower row's wires pass up beside the upper row: its top plate in the gap to
+    # the right, its bottom plate tie under the unit above.
+    for x, (top_net, bottom_net) in zip(columns, ARRAY[0]):
+        unit(x, rows[0], top_net, bottom_net, x + 2.65, [(x + 6.85, rows[0] + UNIT, x + 7.15, top_edge)])
+    for x, (top_net, bottom_net) in zip(columns, ARRAY[1]):
+        y = rows[1] + UNIT
+        unit(x, rows[1], top_net, bottom_net, x + 10.65,
+             [(x + 13.2, y, x + 13.5, y + 1.15), (x + 13.2, y + 0.85, x + 15.15, y + 1.15),
+              (x + 14.85, y + 0.85, x + 15.15, top_edge)])
 
     # dummy ring: each strip's top plate is tied to its bottom plate on the outer margin
     def strip(x1, y1, x2, y2, side):
@@ -616,13 +639,20 @@ def path_array(pen):
 # One stage
 
 CAP = 22.2
-DELAY_CAP = 31.4
+# Capacitors of the stage core as top plate, bottom plate and side in um: SIDE_CAPS stack
+# under Cp in the input column, OVER_CAPS sit in a row over the resistors.
+SIDE_CAPS = [("gate_bias", "vss", 22.2)]
+OVER_CAPS = [("load_gate", "vss", 31.4)]
 SPINE_ROWS = 29
 # Fixed spine rows. The outputs share the top of the spine with the transistor rows above it,
 # three empty rows apart, and the gate nets sit far apart near the ends of their pins.
-ROWS = {"gate_p": 0, "gate_n": 22, "outp": 24, "outn": 28}
-CLEAR = [(1, "gate_p"), (21, "gate_n"), (23, "gate_n"), (23, "outp"), (25, "outp"), (26, "outp"), (27, "outp")]
-MIXER_ROWS = 14
+# Counted from the top, so a spine with more rows adds them below the outputs.
+TOP = SPINE_ROWS - 1
+ROWS = {"gate_p": 0, "gate_n": TOP - 6, "outp": TOP - 4, "outn": TOP}
+CLEAR = [(1, "gate_p"), (TOP - 7, "gate_n"), (TOP - 5, "gate_n"), (TOP - 5, "outp"), (TOP - 3, "outp"),
+         (TOP - 2, "outp"), (TOP - 1, "outp")]
+MIXER_ROWS = {"a0": 1, "b0": 2, "a1": 4, "b1": 5, "vss": 6}
+SHIELD_ROWS = (0, 3)
 ARRAY_WIDTH = 76.0
 
 
@@ -657,15 +687,25 @@ def stage(layout, cell, tile_x):
     cn_y = row_y["outn"] - 0.4
     caps.append(cap_with_pin(pen, 1.5, cp_y, CAP, "gate_p", row_y["gate_p"], 26.0))
     caps.append(cap_with_pin(pen, 1.5, cn_y, CAP, "gate_n", cn_y + 0.5, 27.0))
-    # hold capacitor under Cp
-    hold_y = cp_y - 2.0 - CAP
-    caps.append(cap_with_pin(pen, 1.5, hold_y, CAP, "gate_bias", hold_y + CAP - 0.5, 28.0, (0.14, 0.14, 0.6, 0.14)))
-    caps.append(plate_tie(pen, 1.5 + CAP + 0.35, hold_y + CAP / 2, 29.0, "vss", below))
-    rail_columns = {"vss": below.take(tile_x + 29.0), "pd": below.take(tile_x + 29.0), "vdd": above.take(tile_x + 29.0)}
+    below.used.update({tile_x + 26.0, tile_x + 27.0})
+    side_bottom = cp_y
+    for top_net, bottom_net, size in SIDE_CAPS:
+        side_bottom -= 2.0 + size
+        pin_x = below.take(tile_x + 28.0) - tile_x
+        caps.append(cap_with_pin(pen, 1.5, side_bottom, size, top_net, side_bottom + size - 0.5, pin_x,
+                                 (0.14, 0.14, 0.6, 0.14)))
+        caps.append(plate_tie(pen, 1.5 + size + 0.35, side_bottom + size / 2, 29.0, bottom_net, below))
+    rail_columns = {"vss": below.take(tile_x + 29.0), "pd": below.take(tile_x + 29.0),
+                    "vdd": above.take(tile_x + 29.0)}
     core_x = 34.0
 
     # resistors below the spine, transistors above it
-    res_right, res_pins, res_depth = place_band(pen.moved(0, spine_bottom - 0.5), core_x, RESISTORS, below)
+    edges = []
+    res_right, res_pins, res_depth = place_band(pen.moved(0, spine_bottom - 0.5), core_x, RESISTORS, below,
+                                                edges=edges)
+    # gear rises between the first two resistor groups, clear of the gate nets' tracks and
+    # of the Rb bars
+    rail_columns["gear"] = below.take(tile_x + (edges[0][1] + edges[1][0]) / 2)
     # The Rcm output drops cross the whole spine. No drop from above may run beside them.
     for pin in res_pins:
         if pin.net in ("outp", "outn"):
@@ -674,57 +714,87 @@ def stage(layout, cell, tile_x):
     mixer_x = float(int(max(res_right, mos_right)) + 2)
     through = [("met2", pin.net, pin.x, pin.y, spine_bottom) for pin in res_pins]
 
-    # The load delay capacitor lies over the bias resistors, its vss bottom plate between
-    # them and everything above.
+    # Capacitors over the bias resistors, left of the path array. A vss bottom plate
+    # keeps the resistors clear of everything above.
     cap_top = spine_bottom - 2.0
     x = core_x + 0.5
-    mim(pen, x, cap_top - DELAY_CAP, DELAY_CAP, DELAY_CAP, (0.14, 0.14, 0.14, 0.6))
-    pen.rect("met4", x + DELAY_CAP / 2 - 0.15, cap_top - 1.0, x + DELAY_CAP / 2 + 0.15, cap_top)
-    caps.append(pin_at(pen, "load_gate", x + DELAY_CAP / 2, cap_top - 0.5, "met4"))
-    tie_x = below.take(tile_x + x + 2.0) - tile_x
-    via2(pen, tie_x, cap_top + 0.3)
-    caps.append(pin_at(pen, "vss", tie_x, cap_top + 0.3))
-    through.append(("met2", "vss", tile_x + tie_x, cap_top + 0.3, spine_bottom))
+    for top_net, bottom_net, size in OVER_CAPS:
+        mim(pen, x, cap_top - size, size, size, (0.14, 0.14, 0.14, 0.6))
+        pen.rect("met4", x + size / 2 - 0.15, cap_top - 1.0, x + size / 2 + 0.15, cap_top)
+        caps.append(pin_at(pen, top_net, x + size / 2, cap_top - 0.5, "met4"))
+        tie_x = below.take(tile_x + x + 2.0) - tile_x
+        via2(pen, tie_x, cap_top + 0.3)
+        caps.append(pin_at(pen, bottom_net, tie_x, cap_top + 0.3))
+        through.append(("met2", bottom_net, tile_x + tie_x, cap_top + 0.3, spine_bottom))
+        x += size + 1.5
+    array_x = float(int(x + 1.5))
 
-    # switches and plate clamps above the spine, phases above them
-    switch_right, switch_pins, switch_depth = place_band(pen.moved(mixer_x, spine_top + 0.5, flip=True), 0.0,
-                                                         [("mos", SWITCHES), ("mos", PLATE_CLAMPS)], above)
-    gate_pins = [pin for pin in switch_pins if pin.net.startswith("ph")]
-    switch_pins = [pin for pin in switch_pins if not pin.net.startswith("ph")]
-    gate_y = gate_pins[0].y
-    phase_y = {k: gate_y + 1.3 + TRACK_PITCH * k for k in range(4)}
+    # Switches and plate clamps above the spine, phase lines above them. The b half sits a
+    # whole number of microns right of the a half, so both take the same pin columns.
+    band = pen.moved(mixer_x, spine_top + 0.5, flip=True)
+    a_right, switch_pins, _ = place_band(band, 0.0, [("mos", SWITCHES_A)], above, gap=0.0)
+    shift = float(math.ceil(a_right + 1.0))
+    switch_right, found, _ = place_band(band, shift, [("mos", SWITCHES_B), ("mos", PLATE_CLAMPS)],
+                                        above)
+    switch_pins += found
+    gate_pins = [pin for pin in switch_pins if pin.net in PHASES]
+    switch_pins = [pin for pin in switch_pins if pin.net not in PHASES]
+    gate_y = max(pin.y for pin in gate_pins)
+    line_y = {net: gate_y + 1.3 + TRACK_PITCH * k for k, net in enumerate(PHASES)}
     trunks = {}
-    for k in range(4):
-        ends = sorted(pin.x for pin in gate_pins if pin.net == f"ph{k}")
-        y = phase_y[k]
-        top_pen.rect("met3", ends[0] - 0.25, y - 0.17, ends[1] + 0.25, y + 0.17)
-        for x in ends:
-            top_pen.rect("met2", x - 0.14, gate_y, x + 0.14, y)
-            via2(top_pen, x, y, 0.34)
-        trunks[k] = ((ends[0] + ends[1]) / 2, y)
-        via3(top_pen, trunks[k][0], y, 0.34)
-    phase_top = phase_y[3] + 0.5
+    for net, y in line_y.items():
+        ends = sorted((pin for pin in gate_pins if pin.net == net), key=lambda pin: pin.x)
+        top_pen.rect("met3", ends[0].x - 0.25, y - 0.17, ends[-1].x + 0.25, y + 0.17)
+        for pin in ends:
+            top_pen.rect("met2", pin.x - 0.14, pin.y, pin.x + 0.14, y)
+            via2(top_pen, pin.x, y, 0.34)
+        trunks[net] = ((ends[0].x + ends[-1].x) / 2, y)
+        via3(top_pen, trunks[net][0], y, 0.34)
+    phase_top = max(line_y.values()) + 0.5
 
     # The path capacitor array lies over the other resistors, under the mixer channel, whose
     # tracks stay below the resistor pins so that their drops never meet.
-    mixer_bottom = spine_bottom - 2.2 - (1.0 + TRACK_PITCH * (MIXER_ROWS - 1))
-    array_x = float(int(core_x + DELAY_CAP + 3.5))
+    mixer_bottom = spine_bottom - 2.2 - (1.0 + TRACK_PITCH * max(MIXER_ROWS.values()))
     array_pen = pen.moved(array_x, mixer_bottom - 41.9)
     array_pins, ring_down, _ = path_array(array_pen)
-    plate_pins = [pin for pin in switch_pins if pin.net.startswith("plate")]
-    switch_pins = [pin for pin in switch_pins if not pin.net.startswith("plate")]
+    plate_pins = [pin for pin in switch_pins if pin.net in PLATES]
+    switch_pins = [pin for pin in switch_pins if pin.net not in PLATES]
+
+    # Flush switches right of the array, their plates up to the mixer channel and their
+    # gates down to a trunk that the flush feed taps in the middle.
+    flush_x = array_x + ARRAY_WIDTH + 1.0
+    _, flush_pins, _ = place_band(pen.moved(flush_x, mixer_bottom), 0.0, [("mos", FLUSH)], Columns(0))
+    flush_gates = sorted((pin for pin in flush_pins if pin.net == "flush"), key=lambda pin: pin.x)
+    array_pins += [pin for pin in flush_pins if pin.net != "flush"]
+    flush_y = min(pin.y for pin in flush_gates) - 1.3
+    top_pen.rect("met3", flush_gates[0].x - 0.25, flush_y - 0.17, flush_gates[-1].x + 0.25, flush_y + 0.17)
+    for pin in flush_gates:
+        top_pen.rect("met2", pin.x - 0.14, flush_y, pin.x + 0.14, pin.y)
+        via2(top_pen, pin.x, flush_y, 0.34)
+    trunks["flush"] = ((flush_gates[0].x + flush_gates[-1].x) / 2, flush_y)
+    via3(top_pen, trunks["flush"][0], flush_y, 0.34)
+
+    # Each capacitor's plates run side by side between vss tracks, so every plate track has
+    # its partner on one side and vss on the other, and all four span the same length.
+    ends = [pin.x for pin in plate_pins + array_pins if pin.net in PLATES]
+    span = (min(ends), max(ends))
     mixer = Channel(mixer_bottom)
-    mixer.route(top_pen, plate_pins + array_pins, through=through)
-    if mixer.rows > MIXER_ROWS:
-        raise SystemExit(f"mixer channel needs {mixer.rows} rows")
+    mixer.route(top_pen, plate_pins + array_pins, through=through, fixed=MIXER_ROWS,
+                reach={net: span for net in PLATES + ("vss",)})
+    for row in SHIELD_ROWS:
+        y = mixer_bottom + 0.5 + TRACK_PITCH * row
+        top_pen.rect("met3", span[0] - 0.25, y - 0.17, span[1] + 0.25, y + 0.17)
+        for pin in array_pins:
+            if pin.net == "vss" and span[0] <= pin.x <= span[1]:
+                via2(top_pen, pin.x, y, 0.34)
     through = [("met2", pin.net, pin.x, mixer_bottom, pin.y) for pin in plate_pins]
 
     # rails
-    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, hold_y) - 2.0
-    vss_rail, pd_rail = bottom, bottom - 1.5
+    bottom = min(spine_bottom - 0.5 + res_depth, mixer_bottom - 41.9, side_bottom) - 2.0
+    vss_rail, pd_rail, gear_rail = bottom, bottom - 1.5, bottom - 3.0
     vdd_rail = max(spine_top + 0.5 - mos_depth, phase_top) + 1.0
     rail_pins = [Pin("vss", rail_columns["vss"], vss_rail), Pin("pd", rail_columns["pd"], pd_rail),
-                 Pin("vdd", rail_columns["vdd"], vdd_rail)]
+                 Pin("gear", rail_columns["gear"], gear_rail), Pin("vdd", rail_columns["vdd"], vdd_rail)]
     for x, y in ring_down:
         top_pen.rect("met2", x - 0.14, vss_rail, x + 0.14, y)
         via2(top_pen, x, vss_rail)
@@ -739,9 +809,9 @@ def stage(layout, cell, tile_x):
                 reach={net: (tile_x + a, tile_x + b) for net, (a, b) in reach.items()},
                 fixed=ROWS, clear=CLEAR)
     if spine.rows > SPINE_ROWS:
-        raise SystemExit(f"spine needs {spine.rows} rows")
-    return dict(width=width, spine=spine, trunks=trunks, vss_rail=vss_rail, pd_rail=pd_rail, vdd_rail=vdd_rail,
-                phase_top=phase_top, cp_y=cp_y, cn_y=cn_y)
+        raise SystemExit(f"spine needs {spine.rows} rows: raise SPINE_ROWS")
+    return dict(width=width, spine=spine, trunks=trunks, vss_rail=vss_rail, pd_rail=pd_rail, gear_rail=gear_rail,
+                vdd_rail=vdd_rail, phase_top=phase_top, cp_y=cp_y, cn_y=cn_y)
 
 
 # Both stages, rails, phase feed and ports
@@ -762,6 +832,7 @@ def main(target):
     # rails shared by both stages
     pen.rect("met3", 0, first["vss_rail"] - 0.3, right, first["vss_rail"] + 0.3)
     pen.rect("met3", 0, first["pd_rail"] - 0.3, right, first["pd_rail"] + 0.3)
+    pen.rect("met3", 0, first["gear_rail"] - 0.3, right, first["gear_rail"] + 0.3)
     pen.rect("met2", 0, first["vdd_rail"] - 0.3, right, first["vdd_rail"] + 0.3)
 
     # Each Cn gets a vdd strip above it, as far off as the hold plate lies below Cp, so both
@@ -772,22 +843,25 @@ def main(target):
         for x in (4.0, 12.0, 20.0):
             via2(pen, offset + x, first["vdd_rail"])
 
-    # Phase feed: each port sits halfway between its two trunks, and the stub, feed,
-    # trunk and tap add up to the same length for all sixteen switches.
-    feed_y = {k: first["vdd_rail"] + 1.5 + 1.5 * k for k in range(4)}
-    top_edge = feed_y[3] + 1.5
-    for k in range(4):
-        trunks = first["trunks"][k], second["trunks"][k]
-        y = feed_y[k]
+    # Phase feed along the top and flush feed along the bottom. Each port sits halfway
+    # between its two trunks, and the stub, feed, trunk and tap add up to the same length
+    # for all four switches of a line. The phase feed keeps 7.5 um above the vdd rail,
+    # because at 1.5 um ph0 put 10 aF onto stage 2's gate_n and none onto its gate_p.
+    feed_y = {net: first["vdd_rail"] + 7.5 + 1.5 * k for k, net in enumerate(PHASES)}
+    feed_y["flush"] = first["gear_rail"] - 1.5
+    edge = {net: max(feed_y.values()) + 1.5 for net in PHASES}
+    edge["flush"] = feed_y["flush"] - 1.5
+    for net, y in feed_y.items():
+        trunks = first["trunks"][net], second["trunks"][net]
         x1, x2 = trunks[0][0], trunks[1][0]
         port_x = x1 + pitch / 2
         pen.rect("met3", x1 - 0.25, y - 0.17, x2 + 0.25, y + 0.17)
-        for x, bottom in trunks:
-            pen.rect("met4", x - 0.15, bottom, x + 0.15, y)
+        for x, end in trunks:
+            pen.rect("met4", x - 0.15, min(end, y), x + 0.15, max(end, y))
             via3(pen, x, y, 0.34)
         via3(pen, port_x, y, 0.34)
-        pen.rect("met4", port_x - 0.15, y, port_x + 0.15, top_edge)
-        pen.label("met4", f"ph{k}", port_x, top_edge - 0.2)
+        pen.rect("met4", port_x - 0.15, min(y, edge[net]), port_x + 0.15, max(y, edge[net]))
+        pen.label("met4", net, port_x, edge[net] + (0.2 if edge[net] < y else -0.2))
 
     # ports and probed nets
     for index, (tile, offset) in enumerate(((first, 0.0), (second, pitch)), start=1):
@@ -802,6 +876,7 @@ def main(target):
     pen.label("met2", "vdd", 1.0, first["vdd_rail"])
     pen.label("met3", "vss", 1.0, first["vss_rail"])
     pen.label("met3", "pd", 1.0, first["pd_rail"])
+    pen.label("met3", "gear", 1.0, first["gear_rail"])
 
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
