@@ -710,6 +710,7 @@ Fix
    The phase feed 7.5 um above the vdd rail, where no phase couples to any gate node (at
    4.5 um ph0 still gave 3.5 aF and the tone was 0.0044 mV), and gear rises between the
    first two resistor groups, where it couples only to gate_bias, which both sides share.
+   The tone is then 0.0028 mV at tt and 0.0029 mV at ff_hot.
 Run
    ``make extract`` with the coupling capacitors summed by net (a scratch script, not kept),
    and ``signoff sim signoff/jamrel_filter.toml filter --corner tt`` after each change.
