@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each note gives the symptom, its cause, the fix and the run that showed it. Runs are
 `signoff sim` of one bench at one corner, on the schematic, unless a note says otherwise.
@@ -787,7 +787,7 @@ Run
    ``signoff sim signoff/jamrel_review.toml cmfb --corner tt,ss_cold,ff_hot --samples 30
    --schematic``, the same for cm_step at ss_cold and ff_hot and for stage_offset, and
    stage_offset_running with ``--samples 2`` at each corner.
-=======
+
 Layout: plate tracks of the cross-coupled mixer out of balance
 ---------------------------------------------------------------
 Symptom
