@@ -56,7 +56,7 @@ cvalid valid 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) i(vdd)
+save v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) v(xdut.ph0) i(vdd)
 * Trapezoidal at reltol 1e-3 with steps of up to 50 ns took a third less CPU than Gear with
 * 10 ns steps over the first 14 us, and kept the integrator within 0.1 mV of it. Device bypass
 * skips a transistor whose terminal voltages have not moved since its last evaluation. It cut the
@@ -64,6 +64,7 @@ save v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) i(vd
 * logic runs in Icarus here, so no flop of the kit's cells depends on it.
 option reltol=1e-3 method=trap bypass=1
 tran 10n 52.5u 0 50n
-wrdata chain.dat v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) i(vdd)
+wrdata chain.dat v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) v(xdut.ph0)
++ i(vdd)
 .endc
 .end

@@ -14,6 +14,10 @@ DECISIONS = [21e-6, 31e-6, 41e-6, 51e-6]
 FIRST_BIT = 11e-6
 ENABLE = 1e-6
 
+# the phases run from the clock generator's start, within a microsecond of the enable edge
+MIXER_PERIOD = 200e-9
+CLOCK_START = 1e-6
+
 # dout must follow a bitclk rise within 1 us
 READ_AFTER = 0.95e-6
 MARGIN_BEFORE = 5e-9
@@ -21,7 +25,7 @@ MARGIN_BEFORE = 5e-9
 
 def main(folder, supply):
     table = measure.read_table(folder / "chain.dat", ["time", "v(dout)", "v(valid)", "v(xdut.vint)", "v(xdut.vdump)", "v(xdut.dump)",
-                                                    "v(xdut.flush)", "i(vdd)"])
+                                                    "v(xdut.flush)", "v(xdut.ph0)", "i(vdd)"])
     time = table["time"]
 
     errors, read, premature = measure.decode(time, table["v(dout)"], table["v(valid)"], supply, DECISIONS, PATTERN, READ_AFTER, DECISIONS[0])
@@ -50,6 +54,11 @@ def main(folder, supply):
     # the first flush comes with the first counted bit edge, two dump lengths before the release
     flush = measure.first_rise(time, table["v(xdut.flush)"], supply / 2, ENABLE)
     print(f"first_flush_us = {(flush - ENABLE) * 1e6:.3f}")
+
+    # Every cycle of the mixer's clock is whole. A divider that races in the simulator (as the
+    # clock generator's did over long steps) skips or doubles a cycle.
+    error = measure.period_error(time, table["v(xdut.ph0)"], supply / 2, ENABLE + CLOCK_START, MIXER_PERIOD)
+    print(f"phase_period_error_ns = {error * 1e9:.3f}")
 
     # ctrl runs in co-simulation here, so its cells' share of the supply is left out
     current = -measure.average(time, table["i(vdd)"], FIRST_BIT, DECISIONS[-1])

@@ -81,17 +81,30 @@ def average(time, signal, start, stop):
     return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (stop - start))
 
 
-def first_rise(time, signal, level, start):
-    """Time at which the signal first rises through level after start, interpolated."""
+def rises(time, signal, level, start):
+    """Every time at which the signal rises through level after start, interpolated."""
     if start < time[0] or start > time[-1]:
         raise MeasureError(f"start {start:g} s is outside the record")
     after = time >= start
     t, y = time[after], signal[after] - level
-    rises = np.nonzero((y[:-1] <= 0) & (y[1:] > 0))[0]
-    if len(rises) == 0:
+    index = np.nonzero((y[:-1] <= 0) & (y[1:] > 0))[0]
+    return t[index] + (t[index + 1] - t[index]) * -y[index] / (y[index + 1] - y[index])
+
+
+def first_rise(time, signal, level, start):
+    """Time at which the signal first rises through level after start, interpolated."""
+    found = rises(time, signal, level, start)
+    if len(found) == 0:
         raise MeasureError(f"the signal never rises through {level:g} after {start:g} s")
-    index = rises[0]
-    return float(t[index] + (t[index + 1] - t[index]) * -y[index] / (y[index + 1] - y[index]))
+    return float(found[0])
+
+
+def period_error(time, signal, level, start, period):
+    """Largest distance of any cycle from its period, from the rises after start."""
+    found = rises(time, signal, level, start)
+    if len(found) < 3:
+        raise MeasureError(f"fewer than three rises through {level:g} after {start:g} s")
+    return float(np.max(np.abs(np.diff(found) - period)))
 
 
 def pulse_end(time, signal, level, start):

@@ -177,6 +177,24 @@ def test_first_rise_start_outside():
         measure.first_rise(time, time, 0.9, 20e-6)
 
 
+def test_period_error_known():
+    time = np.arange(0, 5e-6, 0.5e-9)
+    clock = np.where(np.mod(time, 200e-9) < 50e-9, 1.8, 0.0)
+    assert measure.period_error(time, clock, 0.9, 0.1e-6, 200e-9) < 1e-9
+    # the same clock read against a wrong period, and with one cycle stretched to 300 ns
+    assert math.isclose(measure.period_error(time, clock, 0.9, 0.1e-6, 100e-9), 100e-9, abs_tol=1e-9)
+    late = clock.copy()
+    late[(time >= 2.0e-6) & (time < 2.1e-6)] = 0.0
+    late[(time >= 2.1e-6) & (time < 2.15e-6)] = 1.8
+    assert math.isclose(measure.period_error(time, late, 0.9, 0.1e-6, 200e-9), 100e-9, abs_tol=1e-9)
+
+
+def test_period_error_too_few_rises():
+    time = np.arange(0, 5e-6, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.period_error(time, np.where(time > 1e-6, 1.8, 0.0), 0.9, 0.0, 200e-9)
+
+
 def test_pulse_end_known():
     time = np.linspace(0, 10e-6, 1001)
     signal = np.where((time > 2e-6) & (time < 7e-6), 1.8, 0.0)

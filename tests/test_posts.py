@@ -19,8 +19,14 @@ def run_post(script, folder, supply="1.8"):
     return done.returncode, figures, done.stderr
 
 
-def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13.5e-6, flush_at=11.5e-6):
+def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13.5e-6, flush_at=11.5e-6,
+                skipped_cycle=None):
     time = np.arange(0, 52.5e-6, 5e-9)
+    # 200 ns is exactly 40 samples, and each phase pulse is 9 samples long
+    sample = np.arange(len(time))
+    phase = np.where((np.mod(sample, 40) < 9) & (time > 1.5e-6), 1.8, 0.0)
+    if skipped_cycle is not None:
+        phase[(time > skipped_cycle) & (time < skipped_cycle + 100e-9)] = 0.0
     dump = np.where((time > 1.5e-6) & (time < dump_release), 1.8, 0.0)
     flush = np.zeros_like(time)
     for index in range(4):
@@ -37,8 +43,8 @@ def write_chain(folder, bits, current=-36e-6, early_valid=False, dump_release=13
     if early_valid:
         valid[(time > 3e-6) & (time < 4e-6)] = 1.8
     supply = np.full_like(time, current)
-    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) i(vdd)\n"
-    rows = np.column_stack([time, dout, valid, vint, vdump, dump, flush, supply])
+    header = "time v(dout) v(valid) v(xdut.vint) v(xdut.vdump) v(xdut.dump) v(xdut.flush) v(xdut.ph0) i(vdd)\n"
+    rows = np.column_stack([time, dout, valid, vint, vdump, dump, flush, phase, supply])
     (folder / "chain.dat").write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
@@ -50,6 +56,7 @@ def test_chain_post_clean(tmp_path):
     assert figures["power_without_ctrl_uw"] == 64.8
     assert math.isclose(figures["dump_release_us"], 12.5, abs_tol=0.01)
     assert math.isclose(figures["first_flush_us"], 10.5, abs_tol=0.01)
+    assert figures["phase_period_error_ns"] < 0.1
     assert figures["margin0_mv"] > 250 and figures["margin1_mv"] > 80
 
 
@@ -75,6 +82,12 @@ def test_chain_post_first_flush_follows_the_record(tmp_path):
     write_chain(tmp_path, [1, 0, 1, 1], flush_at=10.75e-6)
     _, figures, _ = run_post("chain_post.py", tmp_path)
     assert math.isclose(figures["first_flush_us"], 9.75, abs_tol=0.01)
+
+
+def test_chain_post_skipped_phase_cycle(tmp_path):
+    write_chain(tmp_path, [1, 0, 1, 1], skipped_cycle=30.45e-6)
+    _, figures, _ = run_post("chain_post.py", tmp_path)
+    assert math.isclose(figures["phase_period_error_ns"], 200.0, abs_tol=1.0)
 
 
 def test_chain_post_flush_never_raised(tmp_path):
