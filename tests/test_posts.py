@@ -85,7 +85,7 @@ def test_chain_post_first_flush_follows_the_record(tmp_path):
 
 
 def test_chain_post_skipped_phase_cycle(tmp_path):
-    write_chain(tmp_path, [1, 0, 1, 1], skipped_cycle=30.45e-6)
+    write_chain(tmp_path, [1, 0, 1, 1], skipped_cycle=30.39e-6)
     _, figures, _ = run_post("chain_post.py", tmp_path)
     assert math.isclose(figures["phase_period_error_ns"], 200.0, abs_tol=1.0)
 
