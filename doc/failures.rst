@@ -855,3 +855,60 @@ Fix
 Run
    ``make extract`` with the coupling capacitors summed by net (a scratch script, not kept),
    and ``signoff sim signoff/jamrel_filter.toml filter --corner tt`` after each change.
+
+Power bench: the active power row read the hold
+-----------------------------------------------
+Symptom
+   The power bench gave 58.8 uW at tt, while the chain bench, with ctrl's cells left out,
+   read 66.3 uW while decoding.
+Cause
+   The bench averaged the supply from 4 to 7 us after the enable edge, inside the start-up
+   hold, with dump held high and no input. That is not the macro's busiest state: the
+   detector, the comparator and ctrl's dump counter all do more once symbols are decoded.
+Fix
+   The bench now runs the chain's 1011 pattern from 10 us after the enable edge and averages
+   the supply over one whole symbol from the first fall of dump (13.6 us after the enable
+   edge), ctrl still in its cells' transistors. The run to 24.3 us took 37 CPU minutes with
+   Gear and 10 ns steps, so it takes trapezoidal integration with 50 ns steps, which gave the
+   same power within 0.6% in 11 minutes.
+Run
+   ``signoff sim signoff/jamrel.toml power --corner tt --schematic`` on the cross-coupled
+   mixer before the stage core changed: 65.61 uW (Gear), 66.02 uW (trapezoidal).
+
+Benches: ideal sources on the macro's pins
+------------------------------------------
+Symptom
+   The powerdown bench tied inp and inn to ideal sources, and the startup bench fed pd of its
+   ramp case, the filter inputs and the held control pins straight from sources and rails.
+Cause
+   Both benches were written before the rule that every pin is fed through a source impedance.
+Fix
+   The inputs go through 5 kOhm per side and pd and every held control pin through 1 kOhm.
+Run
+   ``signoff sim signoff/jamrel.toml powerdown --corner ff_hot --schematic`` (2.10 nA, 2.07 nA
+   before) and ``startup --corner tt`` and ``ss_cold`` (0.46 and 0.92 us, as before).
+
+Rejection bench: the clock divider raced in the simulator at ff_hot
+-------------------------------------------------------------------
+Symptom
+   With the cross-coupled mixer, the rejection bench gave 6.4 dB at ff_hot on the schematic
+   filter and 1.9 dB on the extracted one, although the filter bench, with its phases from
+   bench sources, gave 37 dB.
+Cause
+   The clock generator's divide-by-two flop skipped or doubled a toggle every few cycles, so
+   ph0 and ph2 were no longer half a period apart. The bench ran at the default charge
+   tolerance (10 fC), and over 5 ns steps the step control did not watch the flops' inner
+   nodes, the same trap that the logic's standard cells showed. The same run of the landed
+   tree, with one capacitor per path, also skipped toggles, so its 36.2 dB at ff_hot was
+   taken on a racing clock: the per-path mixer forgives an odd cycle, while the
+   cross-coupled one needs ph0 and ph2 exactly half a period apart. The clkgen bench runs at
+   the default tolerance with 2 ns steps and did not race.
+Fix
+   chgtol 1 fC in the rejection bench, which gave 36.24 dB at ff_hot in 11.4 CPU minutes.
+   The chain bench now prints the largest error of any ph0 cycle from 200 ns, held to 2 ns
+   (row phase_period), so a divider that races there is caught.
+Run
+   A cut of the rejection bench at ff_hot saving the divider's I and Q: I rose at 727, 1027
+   and 1227 ns (200 ns apart but one cycle missing) at the default tolerance, and every
+   200 ns with chgtol 1 fC. ``signoff sim signoff/jamrel.toml rejection --corner ff_hot`` on
+   the first drawing of the cross-coupled mixer: 36.24 dB.
