@@ -40,8 +40,8 @@ First review
      - The dump resets the integrator through vdump, a node of tens of kOhm, so a bit's
        charge carries into the next.
      - serious
-     - The 5 pF capacitor floats between vint and vdump and the dump switch shorts it
-       locally. vdump is a source follower, because the integrated charge returns through it.
+     - The integrating capacitor (2.9 pF since the first change, 5 pF in the plan) floats
+       between vint and vdump and the dump switch shorts it locally. vdump is a source follower, because the integrated charge returns through it.
      - chain bench, the 1 to 0 and 0 to 1 decisions; detector bench (residue_mv).
    * - R4
      - A decision integrated during start-up is counted when a bitclk rise falls on the
@@ -75,8 +75,8 @@ First review
        paths.
      - minor
      - The gap is an RC delay of res_high_po, 2.6 ns at tt and 4.0 ns at ss_cold.
-     - clkgen bench (non_overlap, non_overlap_tt). The duty-cycle record belongs to the
-       model, which is not built yet.
+     - clkgen bench (non_overlap, non_overlap_tt); the model's record at 45%, 50% and 55%
+       clock duty (make records).
    * - R9
      - Detuning was missing from the rejection budget, which then misses the stretch 40 dB
        at ff_hot.
@@ -118,8 +118,7 @@ Second review
      - The drawn block is jamrel_filter, both stages with their inter-stage and phase wiring,
        and its extracted netlist serves the rejection, model and chain benches.
      - DRC, LVS and extraction of jamrel_filter, and the rejection and filter benches on its
-       extracted netlist; the chain, power, noise and cmfb benches run it too. The model's
-       bench is not built yet.
+       extracted netlist; the chain, power, noise, cmfb and model benches run it too.
    * - S3
      - The DC gain within a stage amplifies the input pair's offset, so at ss_cold one output
        sits high enough to turn its mixer switch off.
