@@ -1,38 +1,38 @@
-* servo: stage 2's common-mode servo, its loop margin and its settling after enable
-.param incm=0.9 freeze=1e-18
+* servo: both stages' output common mode settling after the enable edge, with the gear change
+.param incm=0.9
 
 vdd vdd 0 {vdd}
-* pd is low in the ac runs and falls 1 us into the transient
+
+* Enable and gear
+* pd falls 1 us into the run and gear rises 7.8 us after that, as ctrl drives them. The dc
+* values hold the operating point in the fast gear with pd low.
 vpdsrc pdsrc 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pdsrc pd 1k
+vgearsrc gearsrc 0 dc 0 pwl(0 0 8.8u 0 8.802u {vdd})
+rgear gearsrc gear 1k
 xbias vdd 0 pd ib1 ib2 ibd ithr vcm vdump jamrel_bias
 
-* Mixer frozen: ph0 held on, the other phases off
+* Mixer held: ph0 and ph2 on, which ties each stage's outputs together as the running mixer
+* does at DC
 vph0 ph0s 0 {vdd}
 vph1 ph1s 0 0
-vph2 ph2s 0 0
+vph2 ph2s 0 {vdd}
 vph3 ph3s 0 0
 rph0 ph0s ph0 1k
 rph1 ph1s ph1 1k
 rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k
 
+* Flush pulses of 200 ns from 10.5 us after the enable edge, every 10 us
+vflushsrc flushsrc 0 dc 0 pulse(0 {vdd} 11.5u 2n 2n 200n 10u)
+rflush flushsrc flush 1k
+
 * input at rest through 5 kOhm per side
 vsrc src 0 {incm}
 rsrcp src in1p 5k
 rsrcn src in1n 5k
 
-vprobe vcm2 vcm dc 0 ac 1
-* the filters' servo in its fast setting, as in the hold; no flush
-vgear gear 0 0
-vflush flush 0 0
-xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm2 jamrel_filter
-
-* Servo break
-* A capacitor on stage 2's servo output holds it still in AC and leaves the operating point
-* alone. It is negligible in the first ac run and 1 F in the second, which sees the fast loop
-* alone. It reaches the net by its hierarchical name, so a drawn filter must label gate_bias.
-cfreeze xfilter.xstage2.gate_bias 0 {freeze}
+xfilter vdd 0 pd in1p in1n o2p o2n ph0 ph1 ph2 ph3 flush gear ib1 ib2 vcm vcm jamrel_filter
 
 * the detector as stage 2's load, dump held on
 vdump_ctrl dump_ctrl 0 {vdd}
@@ -46,75 +46,56 @@ cph3 ph3 0 13f
 cs2p o2p 0 4f
 cs2n o2n 0 4f
 cvcm vcm 0 20f
+cgear gear 0 10f
+cflush flush 0 10f
+
+* Tail probes
+* Each copies one error-amplifier tail's gate and drain voltages onto a bench device of the
+* same size, so the model's Vdsat can be read on an extracted filter too, where the stage's
+* devices are renumbered.
+eprobe_gate1 probe_gate1 0 xfilter.xstage1.pbias 0 1
+eprobe_gate2 probe_gate2 0 xfilter.xstage2.pbias 0 1
+eprobe_1sense probe_1sense 0 xfilter.xstage1.tail_sense 0 1
+eprobe_1ref probe_1ref 0 xfilter.xstage1.tail_ref 0 1
+eprobe_2sense probe_2sense 0 xfilter.xstage2.tail_sense 0 1
+eprobe_2ref probe_2ref 0 xfilter.xstage2.tail_ref 0 1
+xprobe_1sense probe_1sense probe_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprobe_1ref probe_1ref probe_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprobe_2sense probe_2sense probe_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprobe_2ref probe_2ref probe_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .control
 set num_threads=1
-save v(vcm2) v(xfilter.xstage2.sense)
 
-* Whole loop, then the fast loop with the servo output held
-* Both loops compare sense with vcm2, so each loop gain is H/(1 - H) with H = sense/vcm2.
-* With the servo's output held, the loop is the fast one alone, Tf. The servo adds Ts = T - Tf
-* and its own loop, broken at its output with the fast loop closed, is Ts/(1 + Tf).
+* Error amplifier tail margin
+* Vsd less Vdsat for each tail, worst of both stages. The pair is PMOS, so this margin grows
+* as vcm falls.
 op
-ac dec 40 1k 100meg
-let h = v(xfilter.xstage2.sense)/v(vcm2)
-let total = h/(1 - h)
-alterparam freeze=1
-reset
-ac dec 40 1k 100meg
-let h = v(xfilter.xstage2.sense)/v(vcm2)
-let fast = h/(1 - h)
-let total = ac1.total
-let servo_loop = (total - fast)/(1 + fast)
-let servo_db = db(servo_loop)
-let servo_deg = 180/pi*cph(servo_loop)
-let fast_db = db(fast)
-let fast_deg = 180/pi*cph(fast)
-let servo_dc_gain_db = servo_db[0]
-let fast_dc_gain_db = fast_db[0]
-echo "servo_dc_gain_db = $&servo_dc_gain_db"
-echo "fast_alone_dc_gain_db = $&fast_dc_gain_db"
-let servo_ugf = -1
-meas ac servo_ugf when servo_db=0 fall=1
-if servo_ugf > 0
-  meas ac servo_phase find servo_deg at=$&servo_ugf
-  let servo_unity_gain_khz = servo_ugf/1e3
-  let servo_phase_margin_deg = 180 + servo_phase
-  while servo_phase_margin_deg > 180
-    let servo_phase_margin_deg = servo_phase_margin_deg - 360
+let margin = 10
+foreach st 1 2
+  foreach side sense ref
+    let vsd = v(vdd) - v(xfilter.xstage{$st}.tail_{$side})
+    let vdsat = abs(@m.xprobe_{$st}{$side}.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin = min(margin, vsd - vdsat)
   end
-  while servo_phase_margin_deg <= -180
-    let servo_phase_margin_deg = servo_phase_margin_deg + 360
-  end
-  echo "servo_unity_gain_khz = $&servo_unity_gain_khz"
-  echo "servo_phase_margin_deg = $&servo_phase_margin_deg"
 end
-let fast_ugf = -1
-meas ac fast_ugf when fast_db=0 fall=1
-if fast_ugf > 0
-  meas ac fast_phase find fast_deg at=$&fast_ugf
-  let fast_alone_phase_margin_deg = 180 + fast_phase
-  echo "fast_alone_phase_margin_deg = $&fast_alone_phase_margin_deg"
-end
+let error_tail_margin_mv = 1000*margin
+echo "error_tail_margin_mv = $&error_tail_margin_mv"
 
 * Settling after the enable edge at 1 us
 * Each stage's output common mode must stay within 20 mV of its final value from 9 us after
-* the edge, the end of the hold. 20 mV is 13% of the 150 mV common-mode budget.
-alterparam freeze=1e-18
-reset
+* the edge. The final value is the mean of the last microsecond, 19 us after the edge.
 save v(xfilter.xstage1.sense) v(xfilter.xstage2.sense)
-tran 20n 15u
-meas tran final1 avg v(xfilter.xstage1.sense) from=14u to=15u
-meas tran final2 avg v(xfilter.xstage2.sense) from=14u to=15u
-let dev1 = abs(v(xfilter.xstage1.sense) - final1)
-let dev2 = abs(v(xfilter.xstage2.sense) - final2)
-let t1 = 1u
-let t2 = 1u
-meas tran t1 when dev1=0.02 cross=last
-meas tran t2 when dev2=0.02 cross=last
-let stage1_settle_us = (t1 - 1u)*1e6
-let stage2_settle_us = (t2 - 1u)*1e6
-echo "stage1_settle_us = $&stage1_settle_us"
-echo "stage2_settle_us = $&stage2_settle_us"
+tran 20n 21u
+foreach st 1 2
+  meas tran final{$st} avg v(xfilter.xstage{$st}.sense) from=20u to=21u
+  meas tran before{$st} avg v(xfilter.xstage{$st}.sense) from=8.3u to=8.8u
+  let deviation{$st} = abs(v(xfilter.xstage{$st}.sense) - final{$st})
+  meas tran last{$st} when deviation{$st}=0.02 cross=last
+  let settle = (last{$st} - 1u)*1e6
+  let shift = 1000*(final{$st} - before{$st})
+  echo "stage{$st}_settle_us = $&settle"
+  echo "stage{$st}_gear_shift_mv = $&shift"
+end
 .endc
 .end

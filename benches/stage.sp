@@ -1,4 +1,4 @@
-* stage: Rout, in-band gain, output capacitance and mixer-switch Ron of both filter stages
+* stage: Rout, in-band gain, output capacitance, vcm and mixer-switch Ron of both filter stages
 .param incm=0.9 amplitude=1m fin=5.02meg
 
 vdd vdd 0 {vdd}
@@ -55,12 +55,13 @@ itest2p 0 o2p dc 0 ac 0
 itest2n o2n 0 dc 0 ac 0
 
 * Ron copy of the stage
-* Its outputs are held above vcm, where an input offset puts one output, and one path at
-* a time is switched on. The switch current is the source current with the path on less
-* the current with every path off. The rule is 130 mV above vcm; 200 mV covers 3 sigma
-* of the lvt pair's offset times the DC gain near 22.
-vronp ronp 0 dc 0.73 ac 0.5
-vronn ronn 0 dc 0.73 ac 0.5 180
+* Its outputs are held above vcm and one phase at a time is switched on. The switch current
+* is the source current with the phase on less the current with every phase off. The rule
+* is 150 mV above the corner's vcm, the top of the swing: 50 mV of common-mode error, about
+* 30 mV of differential offset, 62 mV of half the stage-2 signal and about 10 mV that a
+* -30 dB tone 2 MHz away leaves. 200 mV is the older offset case.
+vronp ronp 0 dc 0.7 ac 0.5
+vronn ronn 0 dc 0.7 ac 0.5 180
 vronin ronin 0 {incm}
 vron0 ron0 0 0
 vron1 ron1 0 0
@@ -72,8 +73,7 @@ xron vdd 0 pd ronin ronin ronp ronn ron0 ron1 ron2 ron3 flush gear ibron vcm jam
 set num_threads=1
 save v(in1p) v(in1n) v(o1p) v(o1n) v(o2p) v(o2n) i(vsupply1) i(vsupply2) v(vcm) v(vdd)
 save v(ronp) v(ronn) i(vronp) i(vronn)
-save v(xron.plate_0p) v(xron.plate_0n) v(xron.plate_1p) v(xron.plate_1n)
-save v(xron.plate_2p) v(xron.plate_2n) v(xron.plate_3p) v(xron.plate_3n)
+save v(xron.xmixer.a0) v(xron.xmixer.b0) v(xron.xmixer.a1) v(xron.xmixer.b1)
 
 * in-band gain from the 5.02 MHz line of a Hann-windowed record after settling
 tran 1n 14u 10u
@@ -131,12 +131,16 @@ alter @itest2p[acmag] = 0
 alter @itest2n[acmag] = 0
 
 * Ron of every mixer switch at 20 MHz, worst of the eight
+* Each phase connects outp to one plate and outn to the other: ph0 a0 and b0, ph1 a1 and b1,
+* ph2 b0 and a0, ph3 b1 and a1.
 op
 let phase_high = v(vdd)
 let vcm_level = v(vcm)
 set phase_high = "$&phase_high"
 set vcm_level = "$&vcm_level"
-foreach above 130 200
+set plates_p = ( a0 a1 b0 b1 )
+set plates_n = ( b0 b1 a0 a1 )
+foreach above 150 200
   let ron_level = $vcm_level + $above/1000
   set ron_level = "$&ron_level"
   alter vronp dc = $ron_level
@@ -156,15 +160,19 @@ foreach above 130 200
     ac lin 1 20meg 20meg
     let ioffp = $offp_re + j($offp_im)
     let ioffn = $offn_re + j($offn_im)
-    let ronp = real((v(ronp) - v(xron.plate_{$path}p))/(ioffp - i(vronp)))
-    let ronn = real((v(ronn) - v(xron.plate_{$path}n))/(ioffn - i(vronn)))
+    let index = $path + 1
+    set index = "$&index"
+    set plate_p = $plates_p[$index]
+    set plate_n = $plates_n[$index]
+    let ronp = real((v(ronp) - v(xron.xmixer.{$plate_p}))/(ioffp - i(vronp)))
+    let ronn = real((v(ronn) - v(xron.xmixer.{$plate_n}))/(ioffn - i(vronn)))
     let worst = max($ron_worst, max(ronp, ronn))
     set ron_worst = "$&worst"
     alter vron$path dc = 0
   end
   set ron_$above = "$ron_worst"
 end
-let ron_kohm = $ron_130/1000
+let ron_kohm = $ron_150/1000
 let ron_200mv_kohm = $ron_200/1000
 echo "ron_kohm = $&ron_kohm"
 echo "ron_200mv_kohm = $&ron_200mv_kohm"

@@ -646,3 +646,150 @@ Fix
 Run
    ``signoff sim signoff/jamrel.toml model --corner tt``; the three variants of its gain deck
    by hand with ngspice on the bench's netlists (scratch, not kept).
+
+Bias: vcm spread over the corners
+---------------------------------
+Symptom
+   vcm read 0.533 V at ss_cold and 0.731 V at ff_hot, and 0.53 to 0.73 V over the locked and
+   crossed corners, against about 40 mV either side of its nominal.
+Cause
+   vcm was the beta multiplier's current through a resistor string. The current's I R is
+   free of the resistor's spread but rises with temperature (the core runs between weak and
+   moderate inversion), and it moves with process and supply as well.
+Fix
+   vcm is a PTAT current into Rb plus the vertical PNP's VBE through Rc, with the ratio of the
+   two resistors set by a least-squares fit over the eight corners: 0.544 to 0.558 V. The old
+   string stays for vdump's tap, so vdump moves by less than 1 mV. With a whole unit in the
+   vcm branch and another in the PNP the power bench read 1.8 uW more at tt, so each takes
+   half a unit and the resistors are twice as long.
+Run
+   Operating points of the bias cell at the eight corners (a scratch bench run through
+   ``signoff sim --schematic``, not kept); ``signoff sim signoff/jamrel_review.toml stage``
+   at each locked corner (vcm_mv = 551.6, 544.1 and 558.2).
+
+Servo: an integrator alone cannot charge the input couplers
+-----------------------------------------------------------
+Symptom
+   A servo that set gate_bias only through its own integrator, with the hold capacitor
+   returned to the replica so that gate_bias would start at the replica's level, would need
+   tens of microseconds after enable.
+Cause
+   Stage 1's couplers sit between the source's 0.9 V common mode and gates that start at vss,
+   so about 1.1 pC must reach the gates through gate_bias, and through the hold capacitor only
+   the servo's tail current (tens of nA, set by a crossing near 300 kHz) can carry it.
+Fix
+   gate_bias is a diode-connected input replica fed from ibias, which charges the couplers in
+   about a microsecond, and the servo trims that replica's current with two extra fingers
+   whose gate is the integrator's output.
+Run
+   A hand calculation from the couplers' charge and the servo's current; this variant was not
+   simulated.
+
+Servo: fast gear with no phase margin
+-------------------------------------
+Symptom
+   Double injection at the servo's mirror, with the fast loop closed, gave 1 to 12 degrees of
+   phase margin in the fast gear at tt, ss_cold and ff_hot, crossing at 190 to 330 kHz.
+Cause
+   On top of the integrator's 90 degrees the stage's common-mode path adds about 80 degrees by
+   300 kHz, most of it from Rb and Cc (a pole near 0.44 MHz between gate_bias and the input
+   gates) and from the next stage's couplers on the outputs.
+Fix
+   A resistor in series with the hold capacitor (420 kOhm with 2 pF, a zero near 190 kHz):
+   74 to 81 degrees in the fast gear and 87 to 92 in the slow one at the three corners.
+Run
+   Double-injection decks (AC at each break with the other loop closed) on the schematic
+   filter at tt, ss_cold and ff_hot, built from ``signoff sim --schematic`` runs (scratch,
+   not kept).
+
+Servo: gear change by steering the tail
+---------------------------------------
+Symptom
+   With the slow gear made by steering most of the tail current past the pair, the stage-2
+   output common mode spread over -118 to +110 mV (mean and 3 sigma, 30 seeds, ss_cold) in
+   the slow gear, against -44 to +41 mV in the fast one.
+Cause
+   The steered currents and the source units that balance them mismatch by a few nA, and in
+   the slow gear that error is divided by a third of the transconductance.
+Fix
+   Neither gear changes a current. The slow gear opens a switch between two split tails and
+   leaves 1.4 MOhm of degeneration between them, and the mirror fingers grew to 3/2: -35 to
+   +31 mV in the slow gear and -16 to +14 mV in the fast one at ss_cold.
+Run
+   Operating points of the filter with ph0 and ph2 held on over 30 seeds at each locked
+   corner in each gear (a scratch bench through ``signoff sim --schematic --samples 30``).
+
+Servo: gear change kicked the outputs
+-------------------------------------
+Symptom
+   At the gear change the stage-2 output common mode jumped by 35 to 190 mV and took more
+   than a microsecond to come back (tt and ss_cold).
+Cause
+   Three attempts each put charge where the loop amplifies it. Switches that moved output
+   fingers and source units off integ dumped about 0.5 fC into a node that the zero resistor
+   isolates from the hold capacitor, so the trim fingers' gate dipped by 27 to 43 mV for
+   tens of ns. Dividing every unit current with a source resistor left the pair's tail node
+   lagging the source units by a few fC, and the units' gate capacitance pulled pbias, and
+   with it the loads, by 10 mV.
+Fix
+   The split-tail degeneration above: no current and no node near integ moves. The step is
+   1 to 2.5 mV at tt and ff_hot.
+Run
+   The servo bench on the schematic at tt, ss_cold and ff_hot after each attempt
+   (stage2_gear_shift_mv, and the waveforms of integ, gate_bias and pbias from a scratch copy
+   of the bench).
+
+Servo: stage 2 rang after enable
+--------------------------------
+Symptom
+   Stage 2's output common mode swung rail to rail twice after the enable edge and settled
+   at 10 to 17 us at ss_cold and tt.
+Cause
+   Stage 1's output rose from vss while its loads and input gates raced, and each swing
+   reached stage 2's gates through its couplers. Stage 2's outputs then sat at a rail for a
+   microsecond or two while its integrator wound up, and overshot. The race went the other
+   way at ss_cold, where pbias (30 load fingers on a 1 uA sink) came up last, and the
+   servo's units, once fed from their own diode, woke up before the loads.
+Fix
+   The load sink follows its replica through 360 kOhm and 0.5 pF, the input replica takes its
+   current from ibias directly, and the servo's units take their gate from pbias through
+   200 kOhm, so the servo wakes up with the loads: stage 2 settles at 5.7, 8.5 and 3.9 us at
+   tt, ss_cold and ff_hot.
+Run
+   The servo bench on the schematic at tt, ss_cold and ff_hot after each change.
+
+Filter stage: stage 2's fast loop near unity over a decade
+----------------------------------------------------------
+Symptom
+   Over 30 seeds at ss_cold, stage 2's fast common-mode loop (servo closed, slow gear) crossed
+   unity anywhere from 0.44 to 5.5 MHz, so in one seed the slow servo came within a factor
+   of three of it.
+Cause
+   Above 0.8 MHz the detector's input resistors load stage 2's outputs, and with 540 kOhm of
+   degeneration the error amplifier left the loop gain within a few dB of unity from 0.5 to
+   5 MHz.
+Fix
+   380 kOhm of degeneration: stage 2's loop crosses at 3.3 to 7.7 MHz over the eight corners.
+   270 kOhm crossed higher still but left stage 1's loop 47 degrees in its worst seed at
+   ff_hot.
+Run
+   Double-injection decks over 30 seeds at each locked corner (scratch, as above).
+
+Servo: stage 2 settles late in some seeds
+-----------------------------------------
+Symptom
+   Over 30 seeds the stage-2 output common mode settles after 9 us in 18 seeds at ss_cold
+   (6.7 to 11.5 us) and in 3 seeds each at tt and ff_hot (worst 10.5 us), while every corner
+   meets 9 us without mismatch.
+Cause
+   The start-up race between the loads and the input gates depends on the replicas'
+   mismatch. Where stage 1 dips and then overshoots, its integrator winds up, and the swing
+   reaches stage 2's gates through the couplers while stage 2 is still coming up.
+Fix
+   Not found yet. Three attempts at ss_cold over the same 30 seeds moved nothing: no RC on
+   the load sink (stage 2 at 7.2 to 11.9 us), a 1.6 pF hold capacitor for a faster fast gear
+   (7.5 to 11.6 us), and 800 kOhm in the servo's unit filter so that its current ramps up
+   later (7.5 to 12.3 us). The settling rows hold at the nominal corners; the seeds stay open.
+Run
+   ``signoff sim signoff/jamrel_review.toml servo --schematic --samples 30`` at tt, ss_cold
+   and ff_hot, and at ss_cold after each attempt.

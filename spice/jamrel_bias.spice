@@ -40,19 +40,41 @@ XMkn2 kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XMinj pdiode kick injmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinjs injmid pdb ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* block currents, 1 uA each at tt
+* block currents, 1 uA a unit at tt
+* two units a stage: 1.5 uA for its input replica and 0.5 uA for its load replica
 XMo1 ib1 pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo1b ib1 pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMo2 ib2 pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo2b ib2 pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMod ibd pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * threshold current: 0.060 of a unit (0.059 to 0.061 over corners), about 0.12 of the squarer's
 * tail, which centres the detector's worst seeds between its two worst transitions.
 * One narrow long device: a stack of units would put 1.2 pF more on the mirror gates and slow start-up.
 XMot ithr pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm string: I R, so PTAT and free of the resistor's spread
-XMov vcm pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRv2 vcm vref vss sky130_fd_pr__res_high_po w=0.35 l=260
+* PTAT string for vdump's tap
+* The follower's Vsg falls with temperature while this tap rises, so vdump stays put.
+XMov vptat pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRv2 vptat vref vss sky130_fd_pr__res_high_po w=0.35 l=260
 XRv3 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=340
+
+* vcm
+* Half a unit into Rb, and the PNP's VBE through Rc: vcm = (Rb || Rc) I + VBE Rb / (Rb + Rc).
+* I R is PTAT and free of the resistor's spread, VBE falls with temperature, and the ratio of
+* Rb to Rc sets their balance: 0.544 to 0.558 V over the locked and crossed corners.
+* two units in series: half a unit, which halves this branch's power for twice the resistor
+XMoc_a vcm_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMoc_b vcm pdiode vcm_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 865 um: about 870 kOhm
+XRb vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=865
+* 1072 um: about 1.08 MOhm
+XRc vbe vcm vss sky130_fd_pr__res_high_po w=0.35 l=1072
+* half a unit into the PNP, of which Rc takes about 0.15 uA back to vcm
+XMoe_a vbe_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMoe_b vbe pdiode vbe_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the kit's vertical PNP, collector and base on vss
+XQ vss vss vbe sky130_fd_pr__pnp_05v5_W0p68L0p68
+* 0.8 pF: a 0.4 us pole with Rb || Rc, and quiet against the error amplifiers' gates
 XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vdump follower

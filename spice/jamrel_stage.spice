@@ -12,15 +12,37 @@
 xpd_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Replica of one side
-* ibias is the cascode gate and replica_gate the input gate bias. The drop across the
-* 300 kOhm string puts the replica at the same drain voltage as the input devices.
-xreplica_drop ibias replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=300.1
-* 2 fingers each: 1 uA at one fifth of a side
-xreplica_cascode replica_gate ibias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
-xreplica replica_mid replica_gate replica_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
-* 25 kOhm: five times the degeneration
-xreplica_res replica_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52
+* Replicas
+* ibias splits at the cascode gate into the input replica (1.5 uA through 200 kOhm) and the
+* load replica (0.5 uA through 600 kOhm). Both drops put the replicas at the input devices'
+* drain voltage. The servo's trim fingers share the input replica's node, so its correction
+* never reaches the loads.
+xinput_drop ibias gate_bias vss sky130_fd_pr__res_high_po w=0.35 l=200.1
+* 1 finger with 50 kOhm; the servo's 2 trim fingers carry the other 1 uA
+xinput_replica_cascode gate_bias ibias input_replica_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xinput_replica input_replica_mid gate_bias input_replica_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xinput_replica_res input_replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=52.7
+xload_drop ibias replica_gate vss sky130_fd_pr__res_high_po w=0.35 l=600.2
+* 1 finger with 50 kOhm: 0.5 uA
+xreplica_cascode replica_gate ibias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xreplica replica_mid replica_gate replica_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xreplica_res replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=52.7
+
+* Load sink
+* Its gate follows the load replica through 360 kOhm and 0.5 pF. After an enable edge the
+* loads then wait for the input gates, which charge through Rb and Cc, and stage 1 does not
+* swing far enough to kick stage 2's gates.
+xload_delay_1 replica_gate load_delay_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xload_delay_2 load_delay_1 load_delay_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xload_delay_3 load_delay_2 load_delay_3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xload_delay_4 load_delay_3 load_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 2 fingers with 25 kOhm: 1 uA
+xload_sink_cascode pbias ibias load_sink_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+xload_sink load_sink_mid load_gate load_sink_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
+xload_sink_res load_sink_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52
+* Fixed loads are 0.5/4 fingers at 0.25 uA: gm/I near 7.5 for low load noise
+xload_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 
 * Input coupling and gate bias
 * 22.2 x 22.2 um: 1 pF, 32 kOhm at 5 MHz
@@ -48,23 +70,6 @@ xdegen_n source_n vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xcascode_p outn ibias drain_p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=10 mult=10
 xcascode_n outp ibias drain_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=10 mult=10
 
-* Load bias branch
-* The sink sees replica_gate through the same RC as the input gates see it through Rb
-* and Cc, so the loads and the input devices come up together after an enable edge.
-* Without it the loads win for about 2 us, and the output swing kicks the next stage's
-* gates through its coupling capacitors.
-xload_delay_1 replica_gate load_delay_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xload_delay_2 load_delay_1 load_delay_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xload_delay_3 load_delay_2 load_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
-* 2 pF, because the servo's return and capacitor slow the input side. Bottom plate on vss
-xload_delay_cap load_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-* 2 fingers each with 25 kOhm: 1 uA, two fingers so the fixed loads match the input pair
-xload_sink_cascode pbias ibias load_sink_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
-xload_sink load_sink_mid load_gate load_sink_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2
-xload_sink_res load_sink_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52
-* Fixed loads are 0.5/4 fingers at 0.25 uA: gm/I near 7.5 for low load noise
-xload_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
-
 * Fixed loads
 * 15 fingers: 3.75 uA, three quarters of the side current
 xload_p outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15
@@ -82,23 +87,23 @@ xsense_n3 sense_n2 sense_n3 vss sky130_fd_pr__res_high_po w=0.35 l=90
 xsense_n4 sense_n3 sense vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * Error amplifier
-* The pair is degenerated to bring the loop gm near 6 uS while the common-mode loads
-* keep their full range, which leaves the output common mode as the dominant pole.
-* 1 finger with 50 kOhm per side: 0.5 uA
-xtail_sense tail_sense replica_gate tail_sense_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xtail_sense_res tail_sense_source vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-xtail_ref tail_ref replica_gate tail_ref_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xtail_ref_res tail_ref_source vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-* lvt 16/1: deep weak inversion for the lowest source-gate drop, because vcm is near
-* 0.53 V at ss_cold and the tails then have less than 0.1 V. 1.4 mV offset sigma
-xerror_sense error_sense sense tail_sense vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xerror_ref cmfb vcm tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 540 kOhm between the sources
-xerror_degen tail_sense tail_ref vss sky130_fd_pr__res_high_po w=0.35 l=540.9
-* Diodes are 2 fingers of 0.5/0.5 at 0.25 uA each: short, so the mirror pole sits well
-* above the loop's unity gain, and a low source-gate drop for the pair at ss_cold
-xerror_load_sense error_sense error_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
-xerror_load_ref cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+* A PMOS pair on split tails: its headroom is vdd less vcm and the pair's Vsg, so it grows as
+* vcm falls.
+* 1 load finger each: 0.25 uA
+xtail_sense tail_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_ref tail_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lvt 16/1: deep weak inversion for a low Vsg, and area for the offset
+xerror_sense error_sense sense tail_sense vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xerror_ref error_ref vcm tail_ref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 540 kOhm between the tails sets the loop's transconductance near 12 uS at the outputs
+xerror_degen tail_sense tail_ref vss sky130_fd_pr__res_high_po w=0.35 l=380.3
+* NMOS diodes on both drains keep the pair balanced; 0.5/2 for a pole far above the loop
+xerror_load_sense error_sense error_sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xerror_load_ref error_ref error_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 fingers: 0.5 uA into the common-mode diode
+xerror_mirror cmfb error_sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+* 2 fingers of 0.5/0.5 at 0.25 uA each: short, so its pole sits well above the loop's unity gain
+xcmfb_diode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 
 * Common-mode loads
 * 5 fingers: 1.25 uA, a quarter of the side current
@@ -106,8 +111,8 @@ xcmfb_p outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 xcmfb_n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
 
 * Servo
-* Rb returns to gate_bias, which the servo holds near replica_gate
-xservo vdd vss pd gear sense vcm pbias replica_gate gate_bias jamrel_servo
+* It sinks part of the input replica's current, so it moves gate_bias and nothing else.
+xservo vdd vss pd gear sense vcm pbias ibias gate_bias jamrel_servo
 
 * Mixer
 xmixer vdd vss pd outp outn ph0 ph1 ph2 ph3 flush jamrel_mixer
@@ -117,7 +122,8 @@ xmixer vdd vss pd outp outn ph0 ph1 ph2 ph3 flush jamrel_mixer
 xclamp_bias ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_pbias pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_cmfb cmfb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_error error_sense pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_error error_sense pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_gate gate_bias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_outp outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_outn outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
