@@ -435,50 +435,63 @@ def bars(name, total, count, first, last, width=0.35, join="met1"):
 RESISTORS = [
     ("res", [bars("bias_p", 360, 8, "gate_p", "gate_bias"),
              bars("bias_n", 360, 8, "gate_n", "gate_bias"),
-             bars("return", 60, 2, "replica_gate", "gate_bias")]),
+             bars("input_drop", 200.1, 4, "ibias", "gate_bias")]),
     # degeneration: P and N bars interdigitated between shorted dummy pairs
     ("res", [bars("dummy", 20.5, 2, "vss", "vss", 1.41),
              bars("degen_p", 20.5, 2, "source_p", "vss", 1.41, "below"),
              bars("degen_n", 20.5, 2, "source_n", "vss", 1.41),
              bars("dummy", 20.5, 2, "vss", "vss", 1.41)]),
-    ("res", [bars("replica_drop", 300.1, 6, "ibias", "replica_gate"),
-             bars("load_delay", 270, 6, "replica_gate", "load_gate"),
-             bars("tail_sense_res", 49.2, 2, "tail_sense_source", "vss"),
-             bars("tail_ref_res", 49.2, 2, "tail_ref_source", "vss"),
-             bars("error_degen", 540.9, 12, "tail_sense", "tail_ref")]),
-    ("res", [bars("replica_res", 52, 2, "replica_source", "vss", 0.69),
-             bars("load_sink_res", 52, 2, "load_sink_source", "vss", 0.69)]),
+    ("res", [bars("load_drop", 600.2, 12, "ibias", "replica_gate"),
+             bars("load_delay", 360, 8, "replica_gate", "load_gate"),
+             bars("error_degen", 380.3, 8, "tail_sense", "tail_ref")]),
+    ("res", [bars("input_replica_res", 52.7, 2, "input_replica_source", "vss"),
+             bars("replica_res", 52.7, 2, "replica_source", "vss"),
+             bars("load_sink_res", 52, 2, "load_sink_source", "vss", 0.69),
+             bars("trim_res", 52, 2, "trim_source", "vss", 0.69)]),
     # Rcm mirrored about its sense end, so each output bar has the same neighbours
     ("res", [bars("sense_p", 360, 8, "outp", "sense"),
              bars("sense_n", 360, 8, "sense", "outn")]),
+    # the servo's unit filter, integrator zero and gear degeneration
+    ("res", [bars("unit_filter", 200, 4, "pbias", "unit_gate"),
+             bars("zero", 420, 10, "integ", "hold"),
+             bars("servo_degen", 1400, 28, "servo_tail_sense", "servo_tail_ref")]),
 ]
 
-# Transistors sit above the spine in three rows, the first nearest to it. Where a group holds
+# Transistors sit above the spine in four rows, the first nearest to it. Where a group holds
 # both outputs, outp and outn share the strap row nearest the diffusion. Both load rows keep
-# their output strap beyond the vdd strap, away from the pbias poly.
+# their output strap beyond the vdd strap, away from the pbias poly. The servo's nets carry a
+# servo_ prefix where the stage has a net of the same name.
 TRANSISTOR_ROWS = [
     [("mos", input_pair()),
      ("mos", dict(NFET, lvt=True, w=0.6, l=0.35, islands=[
-         fingers(2, "replica_mid", "replica_gate", "replica_source"),
+         fingers(1, "replica_mid", "replica_gate", "replica_source"),
+         fingers(1, "input_replica_mid", "gate_bias", "input_replica_source"),
          fingers(2, "load_sink_mid", "load_gate", "load_sink_source"),
-         fingers(1, "tail_sense", "replica_gate", "tail_sense_source"),
-         fingers(1, "tail_ref", "replica_gate", "tail_ref_source")])),
+         fingers(2, "trim_mid", "integ", "trim_source")])),
      ("mos", dict(NFET, w=0.6, l=0.35, islands=[
-         fingers(2, "replica_gate", "ibias", "replica_mid"),
-         fingers(2, "pbias", "ibias", "load_sink_mid")])),
-     # 16/1 error pair as four 4 um fingers a side
-     ("mos", dict(NFET, lvt=True, w=4, l=1, islands=[
-         fingers(2, "error_sense", "sense", "tail_sense"),
-         fingers(2, "cmfb", "vcm", "tail_ref"),
-         fingers(2, "cmfb", "vcm", "tail_ref"),
-         fingers(2, "error_sense", "sense", "tail_sense")])),
-     ("mos", dict(NFET, w=0.5, l=4, islands=[(["mirror", "mirror"], ["mirror", "vss", "gate_bias"])])),
+         fingers(1, "replica_gate", "ibias", "replica_mid"),
+         fingers(1, "gate_bias", "ibias", "input_replica_mid"),
+         fingers(2, "pbias", "ibias", "load_sink_mid"),
+         fingers(2, "gate_bias", "ibias", "trim_mid")])),
+     # error amplifier's diodes and its mirror into cmfb
+     ("mos", dict(NFET, w=0.5, l=2, islands=[
+         fingers(1, "error_sense", "error_sense", "vss"),
+         fingers(1, "error_ref", "error_ref", "vss"),
+         fingers(2, "cmfb", "error_sense", "vss")])),
+     # servo's loads, mirror and output
+     ("mos", dict(NFET, w=3, l=2, islands=[
+         fingers(2, "sense_drain", "sense_drain", "vss"),
+         fingers(2, "mirror", "mirror", "vss"),
+         fingers(2, "integ", "mirror", "vss")])),
      ("mos", dict(NFET, w=0.42, l=0.25, islands=[
          fingers(1, "pdb", "pd", "vss"),
          fingers(1, "ibias", "pd", "vss"),
-         fingers(1, "tail", "pd", "vss"),
+         fingers(1, "error_sense", "pd", "vss"),
+         fingers(1, "gate_bias", "pd", "vss"),
+         fingers(1, "servo_tail_sense", "pd", "vss"),
          fingers(1, "mirror", "pd", "vss"),
-         fingers(1, "gate_bias", "pd", "vss")])),
+         fingers(1, "sense_drain", "pd", "vss"),
+         fingers(1, "integ", "pd", "vss")])),
      ("mos", dict(NFET, w=0.6, l=0.35, straps=[("outn", "outp"), ("drain_p", "drain_n"), "vss"], islands=[
          fingers(10, "outn", "ibias", "drain_p"),
          fingers(10, "outp", "ibias", "drain_n")])),
@@ -489,18 +502,33 @@ TRANSISTOR_ROWS = [
         fingers(1, "pdb", "pd", "vdd"),
         fingers(1, "pbias", "pdb", "vdd"),
         fingers(1, "cmfb", "pdb", "vdd"),
-        fingers(1, "error_sense", "pdb", "vdd")])),
-     ("mos", dict(PFET, w=0.5, l=0.5, islands=[
-         fingers(2, "error_sense", "error_sense", "vdd"),
-         fingers(2, "cmfb", "cmfb", "vdd")])),
+        fingers(1, "servo_tail_sense", "gear", "servo_tail_ref")])),
+     ("mos", dict(PFET, w=0.5, l=0.5, islands=[fingers(2, "cmfb", "cmfb", "vdd")])),
      ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outp"], islands=[fingers(5, "outp", "pbias", "vdd")] * 3)),
      ("mos", dict(PFET, w=0.5, l=0.5, straps=[("outp", "outn"), "vdd"], islands=[
          fingers(5, "outp", "cmfb", "vdd"),
          fingers(5, "outn", "cmfb", "vdd")]))],
-    [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"), fingers(2, "tail", "pbias", "vdd")])),
+    [("mos", dict(PFET, w=0.5, l=4, islands=[fingers(4, "pbias", "pbias", "vdd"),
+                                              fingers(1, "tail_sense", "pbias", "vdd"),
+                                              fingers(1, "tail_ref", "pbias", "vdd")])),
      ("mos", dict(PFET, w=0.5, l=4, straps=["vdd", "outn"], islands=[fingers(5, "outn", "pbias", "vdd")] * 3)),
-     # servo pair in a well of its own, tied to its tail
-     ("mos", dict(PFET, tap="tail", lvt=True, w=2, l=2, islands=[(["sense", "vcm"], ["mirror", "tail", "gate_bias"])]))],
+     # 16/1 error pair as four 4 um fingers a side, common centroid
+     ("mos", dict(PFET, lvt=True, w=4, l=1, islands=[
+         fingers(2, "error_sense", "sense", "tail_sense"),
+         fingers(2, "error_ref", "vcm", "tail_ref"),
+         fingers(2, "error_ref", "vcm", "tail_ref"),
+         fingers(2, "error_sense", "sense", "tail_sense")])),
+     ("mos", dict(PFET, lvt=True, w=4, l=4, islands=[
+         fingers(1, "sense_drain", "sense", "servo_tail_sense"),
+         fingers(1, "mirror", "vcm", "servo_tail_ref")]))],
+    # the servo's 0.55/20 current units, one island each, so taps stand between them
+    [("mos", dict(PFET, w=0.55, l=20, islands=[
+        fingers(1, "servo_tail_sense", "unit_gate", "vdd"),
+        fingers(1, "servo_tail_ref", "unit_gate", "vdd"),
+        fingers(1, "integ", "unit_gate", "vdd"),
+        fingers(1, "integ", "unit_gate", "vdd"),
+        fingers(1, "servo_tail_ref", "unit_gate", "vdd"),
+        fingers(1, "servo_tail_sense", "unit_gate", "vdd")]))],
 ]
 
 # Mixer
@@ -641,9 +669,11 @@ def path_array(pen):
 CAP = 22.2
 # Capacitors of the stage core as top plate, bottom plate and side in um: SIDE_CAPS stack
 # under Cp in the input column, OVER_CAPS sit in a row over the resistors.
-SIDE_CAPS = [("gate_bias", "vss", 22.2)]
-OVER_CAPS = [("load_gate", "vss", 31.4)]
-SPINE_ROWS = 29
+# The servo's 2 pF hold capacitor is drawn as two 1 pF squares, which keep the input column
+# 22.2 um wide; netgen merges them into the schematic's one 31.4 um square.
+SIDE_CAPS = [("hold", "gate_bias", 22.2), ("hold", "gate_bias", 22.2)]
+OVER_CAPS = [("load_gate", "vss", 16)]
+SPINE_ROWS = 33
 # Fixed spine rows. The outputs share the top of the spine with the transistor rows above it,
 # three empty rows apart, and the gate nets sit far apart near the ends of their pins.
 # Counted from the top, so a spine with more rows adds them below the outputs.
@@ -727,7 +757,9 @@ def stage(layout, cell, tile_x):
         caps.append(pin_at(pen, bottom_net, tie_x, cap_top + 0.3))
         through.append(("met2", bottom_net, tile_x + tie_x, cap_top + 0.3, spine_bottom))
         x += size + 1.5
-    array_x = float(int(x + 1.5))
+    # The flush switches right of the array hold diffusion, so the array stands far enough
+    # right that they clear the resistor row.
+    array_x = float(max(int(x + 1.5), math.ceil(res_right + 2.0 - ARRAY_WIDTH - 1.0)))
 
     # Switches and plate clamps above the spine, phase lines above them. The b half sits a
     # whole number of microns right of the a half, so both take the same pin columns.
