@@ -8,11 +8,11 @@ rpd pdsrc pd 1k
 * Bias from bench sources
 * Each current has a mirror's output resistance beside it. vcm and the block currents are the
 * bias cell's values at tt; the rejection bench runs the filter from the bias cell itself.
-iib1 vdd ib1 1u
+iib1 vdd ib1 2u
 rib1 vdd ib1 20meg
-iib2 vdd ib2 1u
+iib2 vdd ib2 2u
 rib2 vdd ib2 20meg
-vvcm vcmsrc 0 0.6
+vvcm vcmsrc 0 0.552
 rvcm vcmsrc vcm 10k
 
 * Phases from the clock generator: 25% each, 1 ns edges through 1 kOhm, with the 2.5 ns

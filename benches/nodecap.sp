@@ -6,11 +6,11 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 
 * bias as in the filter bench
-iib1 vdd ib1 1u
+iib1 vdd ib1 2u
 rib1 vdd ib1 20meg
-iib2 vdd ib2 1u
+iib2 vdd ib2 2u
 rib2 vdd ib2 20meg
-vvcm vcmsrc 0 0.6
+vvcm vcmsrc 0 0.552
 rvcm vcmsrc vcm 10k
 
 * input at rest through 5 kOhm per side

@@ -70,11 +70,13 @@ set num_threads=1
 * Error amplifier tail margin
 * Vsd less Vdsat for each tail, worst of both stages. The pair is PMOS, so this margin grows
 * as vcm falls.
+* The tails are read through their probe copies, because signoff maps a probed inner net only
+* where the deck names it in full.
 op
 let margin = 10
 foreach st 1 2
   foreach side sense ref
-    let vsd = v(vdd) - v(xfilter.xstage{$st}.tail_{$side})
+    let vsd = v(vdd) - v(probe_{$st}{$side})
     let vdsat = abs(@m.xprobe_{$st}{$side}.msky130_fd_pr__pfet_01v8[vdsat])
     let margin = min(margin, vsd - vdsat)
   end
@@ -87,10 +89,12 @@ echo "error_tail_margin_mv = $&error_tail_margin_mv"
 * the edge. The final value is the mean of the last microsecond, 19 us after the edge.
 save v(xfilter.xstage1.sense) v(xfilter.xstage2.sense)
 tran 20n 21u
+let sense1 = v(xfilter.xstage1.sense)
+let sense2 = v(xfilter.xstage2.sense)
 foreach st 1 2
-  meas tran final{$st} avg v(xfilter.xstage{$st}.sense) from=20u to=21u
-  meas tran before{$st} avg v(xfilter.xstage{$st}.sense) from=8.3u to=8.8u
-  let deviation{$st} = abs(v(xfilter.xstage{$st}.sense) - final{$st})
+  meas tran final{$st} avg sense{$st} from=20u to=21u
+  meas tran before{$st} avg sense{$st} from=8.3u to=8.8u
+  let deviation{$st} = abs(sense{$st} - final{$st})
   meas tran last{$st} when deviation{$st}=0.02 cross=last
   let settle = (last{$st} - 1u)*1e6
   let shift = 1000*(final{$st} - before{$st})
