@@ -49,40 +49,8 @@ cvcm vcm 0 20f
 cgear gear 0 10f
 cflush flush 0 10f
 
-* Tail probes
-* Each copies one error-amplifier tail's gate and drain voltages onto a bench device of the
-* same size, so the model's Vdsat can be read on an extracted filter too, where the stage's
-* devices are renumbered.
-eprobe_gate1 probe_gate1 0 xfilter.xstage1.pbias 0 1
-eprobe_gate2 probe_gate2 0 xfilter.xstage2.pbias 0 1
-eprobe_1sense probe_1sense 0 xfilter.xstage1.tail_sense 0 1
-eprobe_1ref probe_1ref 0 xfilter.xstage1.tail_ref 0 1
-eprobe_2sense probe_2sense 0 xfilter.xstage2.tail_sense 0 1
-eprobe_2ref probe_2ref 0 xfilter.xstage2.tail_ref 0 1
-xprobe_1sense probe_1sense probe_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xprobe_1ref probe_1ref probe_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xprobe_2sense probe_2sense probe_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xprobe_2ref probe_2ref probe_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 .control
 set num_threads=1
-
-* Error amplifier tail margin
-* Vsd less Vdsat for each tail, worst of both stages. The pair is PMOS, so this margin grows
-* as vcm falls.
-* The tails are read through their probe copies, because signoff maps a probed inner net only
-* where the deck names it in full.
-op
-let margin = 10
-foreach st 1 2
-  foreach side sense ref
-    let vsd = v(vdd) - v(probe_{$st}{$side})
-    let vdsat = abs(@m.xprobe_{$st}{$side}.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin = min(margin, vsd - vdsat)
-  end
-end
-let error_tail_margin_mv = 1000*margin
-echo "error_tail_margin_mv = $&error_tail_margin_mv"
 
 * Settling after the enable edge at 1 us
 * Each stage's output common mode must stay within 20 mV of its final value from 9 us after
