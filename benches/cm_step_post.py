@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Overshoot and settling of the stage-2 output common mode after the cm_step bench's step."""
+"""Overshoot, ringing and settling of the stage-2 output common mode after the cm_step bench's step."""
 
 import os
 import pathlib
@@ -14,14 +14,18 @@ GEARS = ["low", "high"]
 
 
 def main(folder):
-    worst = None
+    overshoots, swings = [], []
     for index, gear in enumerate(GEARS):
         table = measure.read_table(folder / f"cm_step_{index}.dat", ["time", "cm"])
         overshoot, settle = loops.step_response(table["time"], table["cm"], EDGE)
+        swing = loops.ringing(table["time"], table["cm"], EDGE)
         print(f"overshoot_{gear}_pct = {overshoot:.2f}")
+        print(f"ringing_{gear}_pct = {swing:.2f}")
         print(f"settle_{gear}_us = {settle * 1e6:.3f}")
-        worst = overshoot if worst is None else max(worst, overshoot)
-    print(f"overshoot_pct = {worst:.2f}")
+        overshoots.append(overshoot)
+        swings.append(swing)
+    print(f"overshoot_pct = {max(overshoots):.2f}")
+    print(f"ringing_pct = {max(swings):.2f}")
 
 
 if __name__ == "__main__":

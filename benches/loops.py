@@ -78,12 +78,9 @@ def peak_db(gain):
     return float(20 * math.log10(np.max(np.abs(np.asarray(gain)))))
 
 
-def step_response(time, signal, edge, band=0.05, tail=0.1):
-    """Overshoot in percent of the step, and the time from the edge until the signal stays
-    within band (a share of the step) of its final value.
-
-    The initial value is the mean of the record before the edge and the final value the mean
-    of its last tail share."""
+def _step_levels(time, signal, edge, tail):
+    """The record as arrays, the samples before the edge, and the initial and final values:
+    the mean before the edge and the mean of the last tail share."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or len(time) < 16 or signal.shape != time.shape:
@@ -96,9 +93,19 @@ def step_response(time, signal, edge, band=0.05, tail=0.1):
     end = time >= time[-1] - tail * (time[-1] - edge)
     initial = float(np.mean(signal[before]))
     final = float(np.mean(signal[end]))
-    step = final - initial
-    if step == 0:
+    if final == initial:
         raise MeasureError("the signal does not move")
+    return time, signal, before, initial, final
+
+
+def step_response(time, signal, edge, band=0.05, tail=0.1):
+    """Overshoot in percent of the step, and the time from the edge until the signal stays
+    within band (a share of the step) of its final value.
+
+    The initial value is the mean of the record before the edge and the final value the mean
+    of its last tail share."""
+    time, signal, before, initial, final = _step_levels(time, signal, edge, tail)
+    step = final - initial
 
     after = time >= edge
     beyond = float(np.max((signal[after] - final) * np.sign(step)))
@@ -116,3 +123,17 @@ def step_response(time, signal, edge, band=0.05, tail=0.1):
     fraction = excess[0] / (excess[0] - excess[1])
     settled = time[last] + fraction * (time[last + 1] - time[last])
     return overshoot, float(settled - edge)
+
+
+def ringing(time, signal, edge, tail=0.1):
+    """The largest swing past the final value against the step's direction, after the first
+    peak, in percent of the step. A second-order response gives the square of its overshoot
+    (as a ratio), and a response that only overshoots once and creeps back gives near zero."""
+    time, signal, before, initial, final = _step_levels(time, signal, edge, tail)
+    step = final - initial
+    after = np.nonzero(~before)[0]
+    excess = (signal[after] - final) * np.sign(step)
+    peak = int(np.argmax(excess))
+    if peak == len(after) - 1:
+        return 0.0
+    return 100 * max(float(-np.min(excess[peak:])), 0.0) / abs(step)

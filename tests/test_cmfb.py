@@ -162,6 +162,7 @@ def test_step_post_prints_the_worst_gear(tmp_path, dampings):
     code, found, _ = run_step_post(tmp_path)
     assert code == 0
     assert found["overshoot_pct"] == pytest.approx(16.30, abs=0.1)
+    assert found["ringing_pct"] == pytest.approx(100 * 0.1630 ** 2, abs=0.1)
     low, high = (found["overshoot_low_pct"], found["overshoot_high_pct"])
     assert (low > high) == (dampings[0] < dampings[1])
     assert min(low, high) == pytest.approx(0, abs=0.01)

@@ -179,6 +179,26 @@ def test_second_order_overshoot():
     assert 0.5e-6 < settle < 3e-6
 
 
+def test_second_order_ringing_is_the_overshoot_squared():
+    time = np.linspace(0, 40e-6, 40001)
+    for damping in (0.5, 0.3):
+        signal = second_order(time, 5e-6, damping, 2 * math.pi * 1e6, 0.55, 5e-3)
+        overshoot = math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+        assert loops.ringing(time, signal, 5e-6) == pytest.approx(100 * overshoot ** 2, abs=0.05)
+    falling = second_order(time, 5e-6, 0.3, 2 * math.pi * 1e6, 0.56, -5e-3)
+    assert loops.ringing(time, falling, 5e-6) == pytest.approx(100 * math.exp(-2 * math.pi * 0.3 / math.sqrt(0.91)), abs=0.05)
+
+
+def test_one_overshoot_that_creeps_back_does_not_ring():
+    time = np.linspace(0, 30e-6, 30001)
+    t = np.clip(time - 2e-6, 0, None)
+    signal = 0.55 + 5e-3 * (1 - np.exp(-t / 50e-9)) + 2e-3 * (np.exp(-t / 100e-9) - np.exp(-t / 50e-9)) * 4
+    overshoot, _ = loops.step_response(time, signal, 2e-6)
+    assert overshoot > 20
+    assert loops.ringing(time, signal, 2e-6) == pytest.approx(0, abs=1e-6)
+    assert loops.ringing(time, 0.55 + 5e-3 * (1 - np.exp(-t / 1e-6)), 2e-6) == pytest.approx(0, abs=1e-6)
+
+
 def test_falling_step_reads_the_same():
     time = np.linspace(0, 40e-6, 40001)
     rising = loops.step_response(time, second_order(time, 5e-6, 0.3, 2 * math.pi * 1e6, 0.55, 5e-3), 5e-6)
@@ -216,6 +236,8 @@ def test_step_record_that_has_not_settled_fails():
 def test_garbled_steps_fail(time, signal, edge, message):
     with pytest.raises(MeasureError, match=message):
         loops.step_response(time, signal, edge)
+    with pytest.raises(MeasureError, match=message):
+        loops.ringing(time, signal, edge)
 
 
 def test_peak_of_a_band_pass():
