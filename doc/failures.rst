@@ -1059,3 +1059,103 @@ Fix
 Run
    ``signoff sim signoff/jamrel_review.toml servo --schematic --samples 30`` at tt, ss_cold
    and ff_hot, and at ss_cold after each attempt.
+
+Layout: the new stage core on the old placement
+-----------------------------------------------
+Symptom
+   The first drawing of the new stage core (separate replicas, PMOS error amplifier,
+   integrating servo) failed Magic's and KLayout's DRC: poly resistor to diffusion (poly.9),
+   licon and li rules around x = 130 um of each stage, and MIM spacing to unrelated met3
+   (capm.11) at the left of the core. LVS then reported vss and pd shorted.
+Cause
+   The servo's resistors (1.4 MOhm of gear degeneration, the 420 kOhm zero and the unit
+   filter) made the resistor row about 45 um longer, so it ran under the flush switches,
+   which sit right of the path array at the resistor row's height. The servo's 2 pF hold
+   capacitor, drawn as one 31.4 um square in the input column, came within 1 um of the
+   capacitor over the resistors.
+Fix
+   The path array stands far enough right that the flush switches clear the resistor row,
+   and the hold capacitor is two 22.2 um squares stacked under Cp, which netgen merges into
+   the schematic's one. The block grew from 354.2 by 122.2 um to 422.2 by 135.2 um.
+Run
+   ``signoff run signoff/jamrel_filter.toml --only drc,lvs`` before and after.
+
+Filter bench: the stages starved after the bias change
+------------------------------------------------------
+Symptom
+   On the drawing of the new stage core the filter bench gave 22.0 dB of in-band gain at tt
+   (31.9 dB expected) and 36.4 dB of rejection.
+Cause
+   The bench feeds jamrel_filter from ideal-looking sources set to the bias cell's values at
+   tt, and those were still 1 uA a stage and vcm at 0.6 V. The new bias cell sends 2 uA a
+   stage (1.5 uA for the input replica and 0.5 uA for the load replica) and makes vcm at
+   0.552 V. The nodecap bench had the same sources.
+Fix
+   2 uA and 0.552 V in both benches, the bias cell's values at tt from the startup bench.
+Run
+   ``signoff sim signoff/jamrel_filter.toml filter --corner tt``: 21.96 dB and 36.42 dB
+   before, 31.93 dB and 39.83 dB after.
+
+Servo: stage 2 settles after 9 us at ss_cold on the extracted filter
+--------------------------------------------------------------------
+Symptom
+   On the extracted filter the stage-2 output common mode settles within 20 mV at 10.25 us
+   after the enable edge at ss_cold (7.89 us at tt and 8.33 us at ff_hot), against 9 us. On
+   the schematic the same corner gave 8.5 us.
+Cause
+   At ss_cold pbias, which biases the loads, the error amplifier's tails and (through its
+   unit filter) the servo, comes down last: it stays at vdd until 2.5 us after the enable
+   edge and settles at about 4 us, while the input replica has set the input gates by
+   3.5 us. For about a microsecond the input devices conduct with the loads, the fast loop
+   and the servo all off, so stage 1's outputs fall to 10 mV, then overshoot to 0.94 V as
+   the servo, wound up, catches them. That swing reaches stage 2's gates through the
+   couplers and holds stage 2's outputs at the top rail from 7 to 9.5 us. The extraction's
+   wiring on pbias and on the coupler plates makes the race longer than on the schematic.
+Fix
+   Not found. Two more attempts at ss_cold on the extracted netlist, both worse: no delay on
+   the load sink's gate (11.29 us) and half its capacitor (11.03 us). The row stays open.
+   Keeping the error amplifier and the servo on a bias that does not wait for pbias, or
+   holding the input replica until pbias is down, are the next things to try.
+Run
+   ``signoff sim signoff/jamrel_review.toml servo --corner ss_cold`` and the same deck with
+   the load sink's capacitor edited in the extracted netlist.
+
+Common-mode step: one overshoot, no ringing
+-------------------------------------------
+Symptom
+   After a 5 mV step on stage 2's reference with a 20 ns edge, the output common mode
+   overshoots by up to 40.95% (ff_hot, seed 10), 29 of 60 runs over 20%.
+Cause
+   The overshoot is one hump about 120 ns after the edge, which decays in about 60 ns and
+   swings back past the final value by at most 3.75% of the step. It comes from the
+   reference's own fast path into the error amplifier and the servo's zero, not from a loop
+   that rings: the same seed with a 200 ns edge overshoots 10.3% in the fast gear and 6.7% in
+   the slow one, and both loops keep 58 degrees or more of margin in every seed.
+Fix
+   The step bench also prints the swing back past the final value after the first peak, which
+   is what a ringing loop shows (about 5% at 45 degrees of margin), held to 5% (row
+   cm_step_ringing, met). The overshoot row stays open.
+Run
+   ``signoff sim signoff/jamrel_review.toml cm_step --corner ss_cold,ff_hot --samples 30``,
+   and seed 10 at ff_hot with a 200 ns edge by hand.
+
+Filter stage: input noise, three attempts
+-----------------------------------------
+Symptom
+   The first stage's input-referred noise at 5 MHz is 37.1 nV/rtHz at tt on the extracted
+   filter (36.1 on the schematic), against the stretch 30 nV/rtHz.
+Cause
+   The input devices, the 5 kOhm degeneration and the PMOS loads each give a share of about
+   the same size, so no one change reaches 30.
+Fix
+   Three changes tried on the schematic at tt, each alone: the input pair doubled to 20
+   fingers a side at the same current (35.4 nV/rtHz), degeneration halved to 2.5 kOhm
+   (32.4), and the loads at L = 8 um (34.3). The last two together gave 30.2 and all three
+   29.4. None is taken: they double the input pair's gate load on the previous output node,
+   already over its capacitance limit, raise each stage's gain by about 2 dB, which moves
+   the detector's level, and slow pbias, which already comes up last at ss_cold (see
+   "Servo: stage 2 settles after 9 us at ss_cold on the extracted filter"). The stretch row
+   stays open.
+Run
+   ``signoff sim signoff/jamrel.toml noise --corner tt --schematic`` on copies of the stage
+   with each change.
