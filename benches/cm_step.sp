@@ -55,13 +55,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-* The step is 5 mV on a 0.55 V node, so the default tolerance of 1e-4 would be 1% of it.
-option reltol=1e-5
 
+* The netlist's reltol of 1e-4 is 55 uV on this node, about 1% of the step.
 foreach gear 0 1
   alterparam gear=$gear
   reset
-  tran 5n 32u 0 20n
+  tran 5n 16u 0 20n
   let cm = (v(outp) + v(outn))/2
   wrdata cm_step_{$gear}.dat cm
   destroy all

@@ -5,14 +5,13 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loops  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from netlist import FILTER as CELL, NetlistError, Split, check_filter, split_copy  # noqa: E402
+from netlist import FILTER as CELL, NetlistError, Split, check_filter, nodesets, split_copy  # noqa: E402
 
 # in the deck's order of break points
 BREAKS = [
@@ -91,14 +90,17 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     if header.resolve() != (folder / "header.spice").resolve():
         shutil.copy(header, folder / "header.spice")
-    shutil.copy(pathlib.Path(__file__).with_suffix(".sp"), folder / "cmfb.sp")
+    deck = pathlib.Path(__file__).with_suffix(".sp").read_text()
+    if "\n.control" not in deck:
+        raise MeasureError("cmfb.sp has no control section")
+    circuit, control = deck.split("\n.control", 1)
 
-    done = subprocess.run(["ngspice", "-b", "cmfb.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "cmfb.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE | re.IGNORECASE):
-        raise MeasureError(f"ngspice failed, see {folder / 'cmfb.log'}")
-    for line in printed(done.stdout) + loop_lines(folder):
+    # Every AC run starts from its own operating point, which took gmin stepping each time (a
+    # thousand iterations). Nodesets from one first solution cut each to a few iterations.
+    measure.ngspice(folder, "cmfb_op", circuit + "\n.control\nset num_threads=1\nop\nwrnodev cmfb_op.ic\n.endc\n.end\n")
+    (folder / "nodes.spice").write_text(nodesets((folder / "cmfb_op.ic").read_text()))
+    output = measure.ngspice(folder, "cmfb", circuit + "\n.include nodes.spice\n\n.control" + control)
+    for line in printed(output) + loop_lines(folder):
         print(line)
 
 

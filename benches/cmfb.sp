@@ -67,10 +67,11 @@ save v(outp) v(outn) v(xfilter.s1p) v(xfilter.s1n) v(vcm)
 + v(load0) v(load1) v(load2) v(load3) vinj0#branch vinj1#branch vinj2#branch vinj3#branch
 
 * Injection runs
-* Run 1 has the voltage source at 1, run 2 the current source.
+* Run 1 has the voltage source at 1, run 2 the current source. The gear's source is altered in
+* place, because alterparam and reset would parse the whole netlist again.
 foreach gear 0 1
-  alterparam gear=$gear
-  reset
+  let level = $gear * @vdd[dc]
+  alter vgear dc = $&level
   foreach loop 0 1 2 3
     alter vinj$loop acmag=1
     ac dec 25 10 1g

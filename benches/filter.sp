@@ -1,5 +1,5 @@
 * filter: jamrel_filter alone, three tones at its input and the 5.000 MHz output with no input
-.param incm=0.9 amplitude=1m
+.param incm=0.9 amplitude=1m clock_tone=1
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
@@ -33,6 +33,9 @@ bsrcp srcp 0 v = {incm} + {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7
 bsrcn srcn 0 v = {incm} - {amplitude}*(sin(2*pi*5.02e6*time + 0.65) + sin(2*pi*7.0e6*time) + sin(2*pi*10.0e6*time + 1.1))
 rsrcp srcp inp 5k
 rsrcn srcn inn 5k
+
+* 1 where the run also reads the clock's own tone with no input
+vclock_tone clock_tone_flag 0 {clock_tone}
 
 * the filters' servo in its slow setting, as after the hold; no flush
 vgear gear 0 {vdd}
@@ -72,26 +75,34 @@ xup_nn quad gate_up_n quad 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
-* reltol 1e-3 and steps of up to 5 ns, as in the rejection bench, and device bypass, which
-* with the merged fingers left every figure at tt unchanged to four digits
+save v(outp) v(outn) v(clock_tone_flag)
+* reltol 1e-3 and steps of up to 5 ns, as in the rejection bench, and device bypass. Against
+* the netlist's options the tones' figures at tt moved by 0.07 dB (gain), 0.05 dB (7 MHz) and
+* 0.4 dB (10 MHz) in about half the CPU.
 option reltol=1e-3 bypass=1
 
-* no input: what reaches the output at exactly the clock's 5 MHz
-alterparam amplitude=0
-reset
-tran 1n 20.5u 9u 5n
-linearize v(outp) v(outn)
-let out = v(outp) - v(outn)
-wrdata filter_idle.dat out
-destroy all
-
 * three tones
-alterparam amplitude=1m
-reset
 tran 1n 60.5u 9u 5n
+set idle_run = 0
+if v(clock_tone_flag)[0] > 0.5
+  set idle_run = 1
+end
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 wrdata filter_tones.dat out
+destroy all
+
+* no input: what reaches the output at exactly the clock's 5 MHz
+* The rows over mismatch read the tones alone and skip this run. reset brings back the
+* netlist's options, so they are set again.
+if $idle_run > 0
+  alterparam amplitude=0
+  reset
+  option reltol=1e-3 bypass=1
+  tran 1n 20.5u 9u 5n
+  linearize v(outp) v(outn)
+  let out = v(outp) - v(outn)
+  wrdata filter_idle.dat out
+end
 .endc
 .end

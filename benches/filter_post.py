@@ -20,9 +20,19 @@ TONES = (10e-6, 60e-6)
 IDLE = (10e-6, 20e-6)
 
 
-def main(folder):
+def clock_tone_run(setting):
+    """Whether the run has the idle record, from the bench's clock_tone parameter."""
+    try:
+        value = float(setting)
+    except ValueError:
+        raise measure.MeasureError(f"clock_tone is {setting!r}, not a number") from None
+    if value not in (0, 1):
+        raise measure.MeasureError(f"clock_tone is {setting}, neither 0 nor 1")
+    return value == 1
+
+
+def main(folder, clock_tone=True):
     tones = measure.read_table(folder / "filter_tones.dat", ["time", "out"])
-    idle = measure.read_table(folder / "filter_idle.dat", ["time", "out"])
 
     wanted = measure.tone_amplitude(tones["time"], tones["out"], WANTED, *TONES)
     gain = wanted / INPUT_PEAK
@@ -31,6 +41,9 @@ def main(folder):
     print(f"rejection_10mhz_db = {measure.rejection_db(tones['time'], tones['out'], WANTED, DOUBLE, *TONES):.3f}")
 
     # the clock's own frequency at the output, referred to the input by the in-band gain
+    if not clock_tone:
+        return
+    idle = measure.read_table(folder / "filter_idle.dat", ["time", "out"])
     spur = measure.tone_amplitude(idle["time"], idle["out"], CLOCK, *IDLE)
     print(f"clock_tone_output_mv = {spur * 1e3:.4g}")
     print(f"clock_tone_input_mv = {spur / gain * 1e3:.4g}")
@@ -38,6 +51,6 @@ def main(folder):
 
 if __name__ == "__main__":
     try:
-        main(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")))
+        main(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), clock_tone_run(os.environ.get("SIGNOFF_CLOCK_TONE", "1")))
     except measure.MeasureError as error:
         sys.exit(f"filter_post: {error}")

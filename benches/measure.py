@@ -1,6 +1,9 @@
 """Measurements on ngspice waveform tables, shared by the benches' post scripts."""
 
 import math
+import pathlib
+import re
+import subprocess
 
 import numpy as np
 
@@ -158,3 +161,16 @@ def decode(time, dout, valid, supply, decisions, pattern, settle, first_valid):
         raise MeasureError("the record starts after the first decision")
     premature = bool(np.max(valid[early]) > 0.2 * supply)
     return errors + premature, read, premature
+
+
+def ngspice(folder, name, deck=None):
+    """Run NAME.sp in folder (written from deck when given), keep its log, return what it printed."""
+    folder = pathlib.Path(folder)
+    if deck is not None:
+        (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"ngspice failed, see {folder / (name + '.log')}")
+    return done.stdout

@@ -266,3 +266,24 @@ def split_copy(text, cell, splits, suffix="loops"):
 
     top = copy(cell, [(split.path, split.net) for split in splits])
     return text.rstrip("\n") + "\n\n" + "\n\n".join(copies) + "\n", top
+
+
+def nodesets(text):
+    """.nodeset lines from the node voltages that ngspice's wrnodev writes as .ic lines."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.replace("=", " = ").split()
+        if len(words) != 4 or words[0].lower() != ".ic" or words[2] != "=" or not (
+                words[1].lower().startswith("v(") and words[1].endswith(")")):
+            raise NetlistError(f"unreadable node voltage: {line}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise NetlistError(f"unreadable node voltage: {line}") from None
+        lines.append(f".nodeset {words[1]}={value:.9g}")
+    if not lines:
+        raise NetlistError("the operating point gave no node voltages")
+    return "\n".join(lines) + "\n"

@@ -29,8 +29,9 @@ save i(vdd) v(vdd) v(xdut.dump_logic) v(xdut.rst_logic)
 * chgtol 1 fC: the default 10 fC is more than the charge on a standard-cell node, so steps
 * across clk_logic's edges go unchecked and the hold counter's flops race. Trapezoidal with
 * steps of up to 50 ns gave 66.02 uW at tt on the schematic filter in 11 CPU minutes, against
-* 65.61 uW in 37 minutes with Gear and 10 ns steps.
-option reltol=1e-3 method=trap chgtol=1e-15
+* 65.61 uW in 37 minutes with Gear and 10 ns steps. Device bypass then gave 74.69 against
+* 74.74 uW at tt on the extracted filter.
+option reltol=1e-3 method=trap chgtol=1e-15 bypass=1
 tran 10n 24.3u 0 50n
 
 * One whole symbol from the first fall of dump, which comes after the first counted bit edge,

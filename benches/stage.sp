@@ -76,7 +76,7 @@ save v(ronp) v(ronn) i(vronp) i(vronn)
 save v(xron.xmixer.a0) v(xron.xmixer.b0) v(xron.xmixer.a1) v(xron.xmixer.b1)
 
 * in-band gain from the 5.02 MHz line of a Hann-windowed record after settling
-tran 1n 14u 10u
+tran 1n 14u 10u 5n
 linearize v(in1p) v(in1n) v(o1p) v(o1n) v(o2p) v(o2n)
 let span = time[length(time)-1] - time[0]
 let hann = 0.5 - 0.5*cos(2*pi*(time - time[0])/span)

@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -285,16 +284,6 @@ def running_figures(folder):
     return figures
 
 
-def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE | re.IGNORECASE):
-        raise MeasureError(f"ngspice failed, see {folder / (name + '.log')}")
-    return done.stdout
-
-
 def main(running):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -307,15 +296,15 @@ def main(running):
         shutil.copy(header, folder / "header.spice")
 
     names, deck = op_deck(stages)
-    values = printed(ngspice(folder, "stage_offset", deck), names)
+    values = printed(measure.ngspice(folder, "stage_offset", deck), names)
     figures, (top, number, side) = headroom(stages, values)
     switch = stages[number - 1].switches[side][0]
-    ron = printed(ngspice(folder, "switch_ron", ron_deck(switch, top)), ["ron_ohm"])["ron_ohm"]
+    ron = printed(measure.ngspice(folder, "switch_ron", ron_deck(switch, top)), ["ron_ohm"])["ron_ohm"]
     if not ron > 0:
         raise MeasureError(f"the switch gives {ron:g} Ohm")
     figures["ron_kohm"] = ron / 1e3
     if running:
-        ngspice(folder, "running", running_deck())
+        measure.ngspice(folder, "running", running_deck())
         figures.update(running_figures(folder))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

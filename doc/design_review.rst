@@ -109,8 +109,9 @@ Second review
      - serious
      - dump is held until about 2.5 us after each bit edge, so the tail is not integrated,
        and the threshold is set for the 7.5 us window.
-     - chain bench at 37 degrees (decode), and at 82 degrees, 45 degrees further, over
-       three mismatch seeds (decode_mismatch).
+     - chain bench at 37 degrees (decode); detector_margin bench at the detector's worst
+       phase over 30 seeds at every corner; the chain at 82 degrees, 45 degrees further, over
+       five mismatch seeds at every corner (decode_mismatch, make decode-mismatch, recorded).
    * - S2
      - Only one filter stage is drawn and extracted, so a fault in the wiring between the two
        stages or along the phase lines would pass every row.
@@ -207,3 +208,128 @@ the output common mode and the detector under mismatch. Its review found the cas
      - None in this change. The stretch row needs more input gm than the power budget
        leaves.
      - noise bench (input_noise, a stretch row).
+
+Review of the built design
+--------------------------
+
+With every row met on the first drawing of the filter, the built design was read again: its
+netlists, benches and layout, its documents against its logs, and runs outside CI on cases
+that the benches do not hold. The findings D1 to D10 changed the filter stages, their bias and
+the benches. A reading of those changes by hand then added E1 to E5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The cmfb bench read the loop gain as H/(1 - H) from vcm2 to the sense node. Two loops
+       share that node, so H at DC was 1.12 at ss_cold, and the printed margins belonged to
+       no loop. Stage 1's loops were not measured.
+     - serious
+     - Each loop of each stage is broken at one point where a low impedance drives a high
+       one (the error amplifier's output for the fast loop, the servo's mirror for the
+       servo) and measured by double injection with the other loop closed, in both servo
+       gears. The old bench's figures and the new ones on the same design are in the
+       failure notes.
+     - cmfb bench at every corner (cmfb_phase_margin, servo_phase_margin), over 30 seeds
+       (cmfb_margin_mismatch) and at the crossed corners (make crossed); cm_step bench in
+       the worst seeds (cm_step_overshoot, cm_step_ringing).
+   * - D2
+     - Each phase had its own capacitor, so the filter passed 10 MHz 6 dB below the carrier
+       and each stage amplified its DC offset by about 19.
+     - serious
+     - The cross-coupled mixer: two 1.6 pF capacitors a stage, C0 on ph0 and ph2 and C1 on
+       ph1 and ph3, each plate seeing both outputs in turn.
+     - filter bench on the extracted filter (rejection_10mhz); stage_offset over 30 seeds at
+       every corner, checked against a short transient (stage_offset_running).
+   * - D3
+     - vcm spread from 0.533 to 0.69 V over the corners, which starved the error amplifier's
+       tails at the low end and the switches at the high end.
+     - serious
+     - vcm from a PTAT current into a resistor above a PNP's VBE, near 0.55 V; the error
+       amplifier is a PMOS pair on its own split tails.
+     - stage bench (vcm_spread) at the locked and crossed corners; error_tail bench over 30
+       seeds (error_tail_margin).
+   * - D4
+     - The servo returned into replica_gate, which also set the loads and the error
+       amplifier's tails, so half its gain cancelled.
+     - serious
+     - The servo trims the input devices' own gate bias, which only it drives; the loads and
+       the error amplifier have their own replica.
+     - cmfb bench (servo loops); servo bench (servo_settling_stage1, servo_settling_stage2).
+   * - D5
+     - A strong input leaves the filters' tail in the next symbol, so a 0 after a 1 fails
+       above about 15 mV.
+     - serious
+     - flush empties both stages' capacitors at the start of every dump (E1). Decoding from
+       2 to 200 mV is not shown yet.
+     - Not covered yet. The input-range benches are still to be built.
+   * - D6
+     - A tone 2 MHz above, 30 dB over the signal, left 26 mV for a 0 after a 1 at ff_hot.
+     - serious
+     - None yet.
+     - Not covered yet. The interference benches are still to be built.
+   * - D7
+     - The power bench averaged the hold, not decoding.
+     - serious
+     - It averages one whole symbol from the first fall of dump, with 1011 at the input and
+       ctrl's cells in transistors.
+     - power bench (active_power).
+   * - D8
+     - The powerdown and startup benches drove pins from ideal sources.
+     - minor
+     - Every pin through a source impedance.
+     - powerdown and startup benches.
+   * - D9
+     - The documents gave figures from older runs, and the model's committed parameters
+       were not checked.
+     - minor
+     - Each figure names its run. CI compares the committed parameters at tt with those
+       that its model bench writes.
+     - README and datasheet against CI's log; .ci/run (model/compare_params.py).
+   * - D10
+     - The 2 mV sensitivity keeps about 2.5 dB of room at ss_cold, set by the threshold.
+     - minor
+     - None. The input-range work must not take this room.
+     - Not covered yet. The model's record of sensitivity covers tt only.
+   * - E1
+     - A threshold or dump that follows the last level cannot give the input range, because
+       the squarer saturates from about 6 mV.
+     - serious
+     - A plate-to-plate switch across each capacitor, closed by ctrl's flush for the first
+       cycle of every dump.
+     - logic bench and reset test (flush against the RTL's counts); chain bench
+       (first_flush, decode). The range rows are not built yet.
+   * - E2
+     - A servo at a fifth of the fast loop cannot settle within the hold.
+     - serious
+     - The servo runs fast through the hold and ctrl's gear output slows it at a fixed
+       count (36 cycles of clk_logic, about 7.8 us after the enable edge).
+     - cmfb bench in both gears; servo bench (the settling rows and the gear's step).
+   * - E3
+     - With vcm held to 40 mV the switches still reach 6.4 kOhm at the top of the swing at
+       ss, 1.62 V, 85 C.
+     - serious
+     - vcm near 0.55 V, the common-mode rule at 50 mV, and Ron read at the top of the
+       swing.
+     - stage bench (switch_ron) at the locked and crossed corners; cmfb bench
+       (common_mode_mismatch, common_mode_mismatch_stage1).
+   * - E4
+     - With the phases static an operating point keeps the stage's full DC gain, a state the
+       running mixer never reaches.
+     - serious
+     - The operating-point and AC benches of the common mode and offset hold ph0 and ph2 on
+       together.
+     - cmfb, stage_offset and error_tail benches; stage_offset_running with the phases
+       running.
+   * - E5
+     - The range and interference chains would take CI past 45 minutes.
+     - minor
+     - The range and interference rows are to run on short benches. The chain over
+       mismatch seeds is a make target.
+     - CI's time in the README. The short benches are not built yet.

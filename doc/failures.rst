@@ -1159,3 +1159,67 @@ Fix
 Run
    ``signoff sim signoff/jamrel.toml noise --corner tt --schematic`` on copies of the stage
    with each change.
+
+CI: 64 minutes on 8 cores
+-------------------------
+Symptom
+   CI's run of the tree that brought the cross-coupled mixer and the new loop benches took
+   3,847 s on a clean clone, against the 45 minutes that the project allows itself. The
+   macro's configuration alone took 2,879 s.
+Cause
+   The loop benches added about 110 CPU minutes to our own configuration: the cmfb bench at
+   33 s a seed over 93 runs, the step bench over 60 runs of 16 s, and the operating-point
+   benches over 90 seeds each. In the cmfb bench each of the 16 AC runs solved its operating
+   point from nothing and needed gmin stepping every time (16,092 Newton iterations in all at
+   tt). The three chain runs over mismatch seeds, about 60 CPU minutes, ran beside the
+   macro's three. The drawn filter's configuration ran at low priority behind them all,
+   layout checks first.
+Fix
+   cmfb.py solves the operating point once, writes it with ngspice's wrnodev and gives it to
+   the AC runs as nodesets: 90 iterations in all, 15 s a seed at tt instead of 33, and every
+   figure equal to four digits. The step bench ends 14 us after the step instead of 30 (over
+   the 120 records of the previous runs, overshoot within 0.13 points and swing back within
+   0.04 points of the longer record). The filter bench runs the tones first and skips the run
+   with no input where a row reads rejection alone (the five mismatch seeds). The stage bench
+   takes steps of up to 5 ns (gains within 0.02 dB at tt, a fifth less CPU), and the power
+   bench sets device bypass (74.69 against 74.74 uW at tt). The chain over mismatch seeds
+   leaves CI for its make target, as the plan has it, with five seeds at every corner in
+   place of three at tt. The drawn filter's configuration now runs at normal priority on two
+   cores beside the macro's six.
+
+   Device bypass was tried elsewhere and dropped. In the stage bench it left both stages at
+   1.7 uA instead of 13 (gains of -15 dB at tt). In the comparator bench it moved one of 30
+   seeds at ss_cold by half a step of the ramp (3.77 against 3.39 mV), in the detector margin
+   bench it moved the margins by 0.2 mV, and in the rejection bench by 0.03 dB at tt while
+   the other corners were not tried, so those benches keep it off. Looser transient
+   tolerances (trtol 14, vntol 10 uV) left an 8 us cut of the chain within 5% of its CPU,
+   because its steps are set by the switching edges, not by the truncation error.
+Run
+   ``signoff sim signoff/jamrel.toml cmfb --corner tt`` before and after; the step bench's
+   records of the previous runs truncated by hand; ``signoff sim`` of the stage, power,
+   comparator (30 seeds at ss_cold), detector_margin and rejection benches at one corner with
+   and without bypass; an 8 us cut of the chain at tt with each tolerance, by hand. CI's run
+   of the present tree is given in the README.
+
+Benches: options lost at reset
+------------------------------
+Symptom
+   With its two runs swapped, the filter bench's tones at tt gave 31.868 dB of gain, 39.783 dB
+   of rejection and 60.936 dB at 10 MHz, against 31.933, 39.829 and 60.535 dB before, in about
+   half the CPU.
+Cause
+   ngspice's reset, which follows alterparam, reads the netlist again and brings back its
+   options. The tones' run came after a reset, so it ran with the netlist's options from the
+   configuration, not with the reltol 1e-3 and device bypass that its comment gave. The step
+   bench set reltol 1e-5 once, before the reset in its loop, so its runs never had it either.
+Fix
+   The filter bench runs the tones first, with its options in effect, and sets them again
+   after the reset before the run with no input. At ff_hot the tones then gave 36.927 dB
+   (36.93 before) and 57.1 dB at 10 MHz (58.1), and the clock tone read 0.0093 mV against
+   0.0031 mV with the runs in the old order, both far under the 0.1 mV row; which of the two
+   is nearer the circuit was not traced. The step bench sets no tolerance of its own
+   and says that it runs at the netlist's. The cmfb bench alters the gear's source in place
+   instead of using alterparam and reset.
+Run
+   ``signoff sim signoff/jamrel_filter.toml filter --corner tt`` on both orders and at ff_hot
+   in the new one; a small deck by hand that prints reltol before and after a reset.

@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -102,3 +103,30 @@ def test_devices_are_named_as_ngspice_flattens_them():
     flat = {device.path: device for device in netlist.devices(FLAT, "jamrel_filter")}
     assert (flat["xf9"].drain, flat["xf9"].source) == ("xstage1_a0", "s1n")
     assert flat["xf9"].terminal("s1n") == "source" and flat["xf8"].terminal("s1p") == "drain"
+
+
+def test_nodesets_carry_each_node_voltage():
+    text = (CASES / "wrnodev_divider.ic").read_text()
+    assert netlist.nodesets(text).splitlines() == [
+        ".nodeset v(a)=1.8", ".nodeset v(xstage.b)=0.6", ".nodeset v(c)=-0.0025"]
+
+
+def test_nodesets_from_ngspice_itself(tmp_path):
+    deck = "divider\nv1 a 0 1.8\nr1 a b 2k\nr2 b 0 1k\n.control\nop\nwrnodev divider.ic\n.endc\n.end\n"
+    (tmp_path / "divider.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "divider.sp"], cwd=tmp_path, check=True, capture_output=True)
+    lines = netlist.nodesets((tmp_path / "divider.ic").read_text()).splitlines()
+    assert lines == [".nodeset v(a)=1.8", ".nodeset v(b)=0.6"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* only a comment\n",
+    ".ic v(a) = one\n",
+    ".ic i(v1) = 1e-3\n",
+    ".ic v(a) 1.8\n",
+    ".nodeset v(a) = 1.8\n",
+])
+def test_unreadable_or_empty_node_voltages_fail(text):
+    with pytest.raises(NetlistError):
+        netlist.nodesets(text)

@@ -9,8 +9,8 @@ import numpy as np
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 
 
-def run_post(script, folder, supply="1.8"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=supply)
+def run_post(script, folder, supply="1.8", **settings):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=supply, **settings)
     done = subprocess.run([sys.executable, str(BENCHES / script)], env=environment, capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -172,6 +172,27 @@ def test_filter_post_missing_idle_record(tmp_path):
     write_filter(tmp_path, idle_file=False)
     code, figures, error = run_post("filter_post.py", tmp_path)
     assert code != 0 and "clock_tone_input_mv" not in figures and "filter_idle.dat" in error
+
+
+def test_filter_post_tones_alone_without_the_idle_record(tmp_path):
+    write_filter(tmp_path, idle_file=False)
+    code, figures, _ = run_post("filter_post.py", tmp_path, SIGNOFF_CLOCK_TONE="0")
+    assert code == 0
+    assert math.isclose(figures["rejection_db"], 40.0, abs_tol=0.01)
+    assert "clock_tone_input_mv" not in figures
+
+
+def test_filter_post_asked_for_the_clock_tone_needs_the_idle_record(tmp_path):
+    write_filter(tmp_path, idle_file=False)
+    code, figures, error = run_post("filter_post.py", tmp_path, SIGNOFF_CLOCK_TONE="1")
+    assert code != 0 and "clock_tone_input_mv" not in figures and "filter_idle.dat" in error
+
+
+def test_filter_post_garbled_clock_tone_setting_fails(tmp_path):
+    write_filter(tmp_path)
+    for setting in ("yes", "2", ""):
+        code, _, error = run_post("filter_post.py", tmp_path, SIGNOFF_CLOCK_TONE=setting)
+        assert code != 0 and "clock_tone" in error
 
 
 def test_filter_post_10mhz_above_the_carrier_reads_negative(tmp_path):
