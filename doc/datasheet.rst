@@ -11,16 +11,26 @@ high the macro draws a few nA and its clocks stop.
 .. code-block:: text
 
    inp/inn --> [ stage 1 ] --> [ stage 2 ] --> [ detector ] --> [ comparator ] --> [ ctrl ] --> dout, valid
-                4-path          4-path         squarer,         StrongARM,         gates on a
-                N-path          N-path         integrate, dump  on bitclk          switched supply
+                N-path,         N-path,        squarer,         StrongARM,         gates on a
+                1.6 pF x2       1.6 pF x2      integrate, dump  on bitclk          switched supply
 
 Each stage is a pseudo-differential common-source amplifier with degeneration and PMOS loads,
-whose high output resistance drives a four-path passive mixer on floating MIM capacitors. The
-capacitors hold the carrier's quadrature samples, so the output is a band-pass around the
-switching frequency whatever the carrier's phase. A beta-multiplier bias cell feeds every
-block, and a clock generator makes the four 25% phases with a non-overlap gap of about 2.8 ns.
-The control logic (jamrel_ctrl) is synthesised into sky130_fd_sc_hd cells and runs from a
-supply that a header switches off in power-down.
+whose high output resistance drives a passive mixer on two floating MIM capacitors of 1.6 pF.
+The mixer is cross-coupled: C0 takes outp at ph0 and outn at ph2 on one plate and outn at ph0
+and outp at ph2 on the other, and C1 does the same with ph1 and ph3. The capacitors hold the
+carrier's quadrature samples, so the output is a band-pass around the switching frequency
+whatever the carrier's phase, and a differential input at DC or at 10 MHz puts opposite charges
+on the same plate, so both are rejected. A switch across each capacitor closes on flush, which
+the logic raises for the first 200 ns of every dump, so every symbol starts with empty filters.
+
+Each stage holds its output common mode near vcm (about 0.55 V) with two loops. A fast loop
+drives a quarter of the load current from an error amplifier on the outputs' midpoint, and a
+servo trims the input devices' gate bias through an integrator. The servo runs fast through
+the hold after the enable edge and is slowed by the logic's gear output about 7.8 us after it,
+before the first counted bit edge. A constant-gm bias cell feeds every block and makes vcm from
+a PTAT current and a PNP's VBE, and a clock generator makes the four 25% phases with a
+non-overlap gap of about 2.8 ns. The control logic (jamrel_ctrl) is synthesised into
+sky130_fd_sc_hd cells and runs from a supply that a header switches off in power-down.
 
 Using jamrel
 ------------
@@ -67,8 +77,9 @@ Timing from the enable edge
 ---------------------------
 
 The times below are for the chain bench's sequence at tt (enable edge on a bitclk rise, 25 ns
-into a high clk phase). They follow from the clock generator's and the logic's counts, and the
-release of dump was measured in the chain bench at every corner (12.58 us).
+into a high clk phase). They follow from the clock generator's and the logic's counts. The first
+rise of flush and the release of dump were measured in the chain bench at every corner (10.58
+and 12.58 us).
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +95,14 @@ release of dump was measured in the chain bench at every corner (12.58 us).
        0.65 us in the model over the logic bench's enable phases)
    * - below 1 us
      - the bias cell is up (bias_startup, 0.33 to 0.92 us over the corners)
+   * - about 7.8 us
+     - gear rises and slows the filters' servo (36 cycles of the logic clock after reset)
    * - until about 9.6 us
      - ctrl holds dump and ignores bit edges (43 cycles and two arming cycles at 5 MHz)
    * - 10 us
      - first counted bitclk rise; dump stays high for 10 more cycles
+   * - 10.58 us
+     - flush is high for one cycle of the logic clock and empties both filters
    * - 12.58 us
      - dump falls, and the first bit integrates
    * - 20 us, then every 10 us
@@ -295,11 +310,14 @@ model/ holds a real-number SystemVerilog model of the whole chain, which Icarus 
 20 s for 60 us of signal. It contains jamrel_ctrl's own RTL. Each analog block is a few lines of
 equations:
 
-* Each filter stage is a transconductance Gm into its output node (Rout beside Cp) and four
-  paths, each a floating capacitor Cn behind the series resistance Rsw of its two switches,
-  connected while its phase is high. Node and connected path are solved by backward Euler at a
-  0.25 ns step. Stage 2's node has a second pair of Rout and Cp for while the detector dumps,
-  because the detector's gate-restore paths load it then.
+* Each filter stage is a transconductance Gm into its output node (Rout beside Cp) and two
+  floating capacitors. C0 is connected while ph0 or ph2 is high and C1 while ph1 or ph3 is
+  high, each through the series resistance Rsw of that phase's two switches and with the
+  opposite polarity in ph2 and ph3. While flush is high each capacitor is shorted through
+  Rflush. Node and connected capacitor are solved by backward Euler at a 0.25 ns step. Stage
+  2's node has a second Rout and Cp for while the detector dumps, because the detector's
+  gate-restore paths load it then, and both stages have a third set for the hold, while gear
+  is low and the servo runs fast.
 * The clock generator is gate for gate the transistor block's logic, with the non-overlap gap
   as a delay, so the clock's duty shapes the phases as it does in silicon.
 * The detector's squarer is a table of its net current into the integrator against the voltage
@@ -308,12 +326,14 @@ equations:
 
 The model bench (`signoff sim signoff/jamrel.toml model`) takes every parameter from block runs
 at the corner, on the same netlists as the other benches: AC runs of the extracted filter with
-its phases held (each output's impedance with every path open and with each path closed in
-turn, and the gains from the source), a transient of the clock generator driving the extracted
-filter's phase lines, a DC sweep of the squarer with its gates driven through their measured
-coupling ratios, the integrator's slope under the squarer's zero-input current, and a slow ramp
-across the comparator. None of them is the in-band gain on which the model is then judged. The
-values at tt, differential, are:
+its phases held (each output's impedance with every capacitor open and with each phase closed
+in turn, and the gains from the source), once in each of the three settings (integrating,
+dumping, and the hold with gear low), the flush switches' resistance, a transient of the clock
+generator driving the extracted filter's phase lines, a DC sweep of the squarer with its gates
+driven through their measured coupling ratios, the integrator's slope under the squarer's
+zero-input current, and a slow ramp across the comparator. None of them is the in-band gain on
+which the model is then judged. The values at tt, differential, are (model/typical, which CI
+compares with its own model bench's output):
 
 .. list-table:: Model parameters at tt (model bench)
    :header-rows: 1
@@ -322,33 +342,36 @@ values at tt, differential, are:
    * - Parameter
      - Stage 1
      - Stage 2
-   * - Gm, source or stage 1 to short-circuit current (uS)
-     - 29.38
-     - 29.79
-   * - Rout while integrating, and while dumping (kOhm)
-     - 366.0, 366.0
-     - 367.9, 278.6
-   * - Cp while integrating, and while dumping (fF)
-     - 52.7, 52.7
-     - 50.6, 70.0
-   * - Rsw of each path (Ohm)
-     - 1053 to 1053
-     - 1052 to 1054
-   * - Cn of each path (pF)
-     - 0.859 to 0.863
-     - 0.859 to 0.863
+   * - Gm, source or stage 1 to short-circuit current, and in the hold (uS)
+     - 29.82, 29.78
+     - 30.23, 30.18
+   * - Rout while integrating, dumping and in the hold (kOhm)
+     - 365.5, 365.6, 365.6
+     - 367.2, 278.3, 278.3
+   * - Cp while integrating, dumping and in the hold (fF)
+     - 54.8, 54.8, 54.8
+     - 52.5, 71.9, 71.9
+   * - Rsw of each phase (Ohm)
+     - 957.3 to 957.7
+     - 957.3 to 957.7
+   * - C0 and C1 (pF)
+     - 1.707, 1.709
+     - 1.707, 1.709
+   * - Rflush (kOhm)
+     - 3.47
+     - 3.47
 
-Per side, Rout is twice and Cp half the differential value, so stage 1's output node carries
-105 fF besides the mixer, as the nodecap bench finds (103 fF). The gap between phases is
-2.76 ns on average (2.40 to 3.19 ns). The squarer draws 60.1 nA out of the integrator with no
-input and gives up to 416 nA, its gates see 0.952 and 0.917 of the pin voltage, the integrator
-holds 3.006 pF, and the comparator's offset is below the ramp's 0.25 mV step (-0.125 mV).
+Per side, Rout is half and Cp twice the differential value, so stage 1's output node carries
+about 110 fF besides the mixer, as the nodecap bench finds (106 fF at tt). The gap between
+phases is 2.80 ns. The squarer draws 60.1 nA out of the integrator with no input and gives up
+to 416 nA, the integrator holds 3.006 pF, and the comparator's offset is below the ramp's
+0.25 mV step (-0.125 mV).
 
-The model's in-band gain at 5.02 MHz is 30.898 dB against 30.995 dB for the extracted filter at
-tt, 0.097 dB apart (row model_agreement, at most 1.5 dB). Both runs hold the detector in dump and
-drive the phases at the measured gap. The model decodes the chain bench's 1011 with its 1s
-283, 236 and 284 mV above vdump and its 0 145 mV below, where the transistor chain gives 294,
-220, 263 and 135 mV (Design failures, "Model: the integrator's 1s at half the chain's").
+The model's in-band gain at 5.02 MHz is 30.819 dB against 30.981 dB for the extracted filter at
+tt, 0.162 dB apart (row model_agreement, at most 1.5 dB). Both runs hold the detector in dump,
+gear high, and drive the phases at the measured gap. The model decodes the chain bench's 1011
+with its 1s 276, 222 and 256 mV above vdump and its 0 148 mV below, where the transistor
+chain gives CHAINMARGINS.
 
 What the model leaves out: device noise, mismatch, clock feedthrough and charge injection, the
 bias cell's start-up and the common-mode loops (it is differential only), the stages'
@@ -372,28 +395,31 @@ not the transistors'.
      - Worst margin
    * - Input level, 0.2 to 20 mV peak, 37 degrees
      - every level from 1.2 mV up decodes; the first error is at 1.0 mV (all four 1s read as 0)
-     - 39.5 mV at 1.2 mV; 16.9 mV at 20 mV (a 0 after a 1)
+     - 33.5 mV at 1.2 mV; 148.2 mV from 2 mV up (the 0)
    * - Carrier phase, 0 to 350 degrees in 10 degree steps, 2 mV
      - no wrong bit in 36 runs
-     - 144.5 mV
+     - 148.2 mV
    * - Carrier offset from 5 MHz, -50 to +50 kHz in 10 kHz steps, 2 mV
      - no wrong bit in 11 runs
-     - 144.2 mV
+     - 148.2 mV
    * - Clock duty 45%, 50% and 55%, 2 mV
      - no wrong bit
-     - 144.0 mV
+     - 148.2 mV
 
-At 2 mV the worst margin in all of these is a 0 (the squarer's zero-input current over the
-symbol), which phase, offset and duty hardly move. The 1s are further from the threshold at this
-level, so the input can fall to 1.2 mV before they fail. Above about 15 mV the filters' tail of a
-1 leaves the following 0 with less than 50 mV (16.9 mV at 20 mV).
+From 2 mV up the worst margin in all of these is a 0, set by the squarer's zero-input current
+over the symbol, which phase, offset, duty and level hardly move. flush empties the filters at
+every dump, so a 1 leaves no tail in the next symbol: at 20 mV the 0 after a 1 keeps 148.2 mV,
+where the four-path filter without flush kept 16.9 mV. The 1s are further from the threshold
+at 2 mV, so the input can fall to 1.2 mV before they fail. The model stops at 20 mV, and
+levels up to 200 mV and the transistors' recovery from clipping within the dump are not
+covered yet.
 
 .. image:: jamrel_sensitivity.png
    :alt: decode margin against input level
 
 The filter's response from 1 to 10 MHz, from the model at tt with the detector held in dump
-and the phases at the measured gap, peaks at 31.1 dB at 4.92 MHz. The output node's Cp pulls
-each stage's centre below the clock, and the carrier at 5.02 MHz sits 0.2 dB below the peak.
+and the phases at the measured gap, peaks at 31.46 dB at 4.92 MHz. The output node's Cp pulls
+each stage's centre below the clock, and the carrier at 5.02 MHz sits 0.6 dB below the peak.
 Transient runs of the extracted filter, made by the same target with the same phases, are set
 beside it:
 
@@ -406,56 +432,63 @@ beside it:
      - Extracted filter (dB)
      - Difference (dB)
    * - 1.00
-     - 3.70
-     - 2.20
-     - 1.50
+     - -33.03
+     - -31.89
+     - -1.14
    * - 3.00
-     - -26.48
-     - -38.95
-     - 12.47
+     - -12.55
+     - -12.96
+     - 0.41
    * - 5.02
-     - 30.90
-     - 31.00
-     - -0.10
+     - 30.82
+     - 30.98
+     - -0.16
    * - 6.00
-     - 3.24
-     - 3.20
-     - 0.04
+     - 2.88
+     - 2.89
+     - -0.01
    * - 7.00
-     - -8.04
-     - -8.16
-     - 0.12
+     - -7.93
+     - -7.98
+     - 0.05
    * - 10.00
-     - 21.60
-     - 25.50
-     - -3.90
+     - -22.11
+     - -25.29
+     - 3.18
 
-Around the passband and at the 7 MHz interferer the model is within 0.12 dB of the extracted
-filter, so its rejection at 7 MHz (38.9 dB) is the filter's (39.2 dB). Far from the clock it
-parts from it: at 3 MHz, where the output is 70 dB below the in-band level, the model reads
-12.5 dB high, and at 1 MHz 1.5 dB high, where the stages' input coupling (a corner near
-0.4 MHz) that the model leaves out begins to count. The 3 MHz difference was not traced.
-
-Note that the filter passes twice the switching frequency. A 10 MHz tone comes through at
-25.5 dB in the extracted filter (21.6 dB in the model), because each of the four paths holds a
-capacitor of its own and the even harmonics of the clock are not cancelled. A tone near 10 MHz
-is therefore not rejected. The specification names only the tone 2 MHz above the centre.
+Around the passband and at the 7 MHz interferer the model is within 0.16 dB of the extracted
+filter, so its rejection at 7 MHz (38.75 dB) is the filter's (38.96 dB). The cross-coupled
+mixer rejects the even harmonics of the clock, so a tone at 10 MHz comes out 56 dB below the
+carrier in the extracted filter, where each path's own capacitor in the four-path filter let it
+through 6 dB below. The model reads 1 MHz 1.1 dB low, where the stages' input coupling (a
+corner near 0.4 MHz), which it leaves out, begins to count, and 10 MHz 3.2 dB high. The 10 MHz
+difference was not traced.
 
 .. image:: jamrel_response.png
    :alt: filter response from 1 to 10 MHz
 
+The transistor chain over mismatch is a record too (`make decode-mismatch`: the chain bench at
+82 degrees of carrier phase, five fixed seeds at each corner, with the extracted filter). It
+decoded 1011 with no wrong bit in all 15 runs. The worst margins were 121.9 mV at tt and
+123.8 mV at ff_hot, both a 0, and 43.7 mV at ss_cold, the first 1 after the hold, which
+falls under 50 mV in two of the five seeds there (43.7 and 46.5 mV).
+
 Layout
 ------
 
-Both filter stages, the wiring between them and the four phase lines are drawn as one block,
-jamrel_filter, by layout/jamrel_filter.py with klayout.db, devices drawn layer by layer. It is
-374.2 by 112.0 um (0.0419 mm2). The input devices and degeneration resistors are interdigitated
-with dummies, each stage's path capacitors are split into anti-parallel halves placed
-point-symmetric about the array's centre, and the two sides of each stage are mirror images.
-It is DRC clean in KLayout's deck and in Magic and matches its schematic in netgen (CI's run of
-signoff/jamrel_filter.toml). Every bench of the macro simulates Magic's capacitance extraction
-of it. The rest of the macro is not drawn yet, and jamrel_ctrl is placed and routed by the
-stock OpenROAD flow on its own (flow bench).
+Both filter stages, the wiring between them, the four phase lines, flush and gear are drawn as
+one block, jamrel_filter, by layout/jamrel_filter.py with klayout.db, devices drawn layer by
+layer. It is 422.2 by 135.2 um (0.0571 mm2). The input devices and degeneration resistors are
+interdigitated with dummies and the error amplifier's pair is common-centroid. Each stage's two
+capacitors are drawn as anti-parallel halves in one common-centroid array inside a ring of
+dummy units, with the flush switches beside it, and each capacitor's two plate tracks run side
+by side between vss tracks over the same length. The phase and flush lines reach the switches
+at equal lengths, 7.5 um clear of the input gates, and the two sides of each stage are mirror
+images. It is DRC clean in KLayout's deck and in Magic and matches its schematic in netgen
+(CI's run of signoff/jamrel_filter.toml). Every bench of the macro simulates Magic's
+capacitance extraction of it, with each transistor's fingers merged. The rest of the macro is
+not drawn yet, and jamrel_ctrl is placed and routed by the stock OpenROAD flow on its own (flow
+bench).
 
 .. image:: jamrel_filter_layout.png
    :alt: jamrel_filter layout
@@ -465,13 +498,13 @@ Open items
 
 These stand in signoff/pending, which CI prints, each with its best figure:
 
-* Capacitance on a stage-1 output besides the mixer is 103 to 104 fF against the plan's
-  50 fF. The devices alone give 42 fF and stage 2's coupling capacitor about 10 fF more, so the
-  limit needs a change of the circuit.
-* The stretch rows are unmet: rejection 36.2 dB at ff_hot against 40 dB, and input noise
-  37.0 nV/rtHz at tt against 30 nV/rtHz.
-* Stage 2 settles in 9.66 us at ss_cold against the 9 us hold (own row).
-* The fast common-mode loop keeps only 13.8 degrees in its worst of 30 mismatch seeds at
-  ss_cold, and the servo's phase margin and the switches' resistance miss at some corners
-  outside the locked three (make crossed).
-* The chain over five mismatch seeds at each corner (make decode-mismatch) has not been run.
+* Capacitance on a stage-1 output besides the mixer is 105 to 108 fF against the plan's
+  50 fF. The devices and the next stage's gate alone give 63 fF and stage 2's coupling
+  capacitor about 10 fF more, so the limit needs a change of the circuit.
+* The stretch rows are unmet: rejection 36.0 dB at ff_hot against 40 dB, and input noise
+  37.1 nV/rtHz at tt against 30 nV/rtHz.
+* Stage 2's output common mode settles within 20 mV at 10.25 us after the enable edge at
+  ss_cold, and at 10.84 us at tt with high resistors and capacitors, against 9 us (own rows).
+  Over 30 seeds on the schematic it settles after 9 us in 18 seeds at ss_cold.
+* A 5 mV step on stage 2's reference overshoots by up to 41% in the worst seed, against 20%
+  (own row), in one hump with at most 3.75% swing back.

@@ -1100,8 +1100,8 @@ Servo: stage 2 settles after 9 us at ss_cold on the extracted filter
 --------------------------------------------------------------------
 Symptom
    On the extracted filter the stage-2 output common mode settles within 20 mV at 10.25 us
-   after the enable edge at ss_cold (7.89 us at tt and 8.33 us at ff_hot), against 9 us. On
-   the schematic the same corner gave 8.5 us.
+   after the enable edge at ss_cold (8.33 us at tt and 7.89 us at ff_hot in CI's run),
+   against 9 us. On the schematic the same corner gave 8.5 us.
 Cause
    At ss_cold pbias, which biases the loads, the error amplifier's tails and (through its
    unit filter) the servo, comes down last: it stays at vdd until 2.5 us after the enable
@@ -1215,11 +1215,63 @@ Cause
 Fix
    The filter bench runs the tones first, with its options in effect, and sets them again
    after the reset before the run with no input. At ff_hot the tones then gave 36.927 dB
-   (36.93 before) and 57.1 dB at 10 MHz (58.1), and the clock tone read 0.0093 mV against
-   0.0031 mV with the runs in the old order, both far under the 0.1 mV row; which of the two
-   is nearer the circuit was not traced. The step bench sets no tolerance of its own
+   (36.93 before) and 57.1 dB at 10 MHz (58.1). The clock tone read 0.0048 mV at tt and
+   0.0093 mV at ff_hot against 0.0029 and 0.0031 mV with the runs in the old order, all far
+   under the 0.1 mV row; which is nearer the circuit was not traced. The step bench sets no tolerance of its own
    and says that it runs at the netlist's. The cmfb bench alters the gear's source in place
    instead of using alterparam and reset.
 Run
    ``signoff sim signoff/jamrel_filter.toml filter --corner tt`` on both orders and at ff_hot
    in the new one; a small deck by hand that prints reltol before and after a reset.
+
+Detector: the 0 after a 1 under 50 mV at ff_hot
+-----------------------------------------------
+Symptom
+   In CI's run of the tree with the new bias cell, the detector margin bench put the 0 after a
+   1 at the high level 32.3, 40.6 and 41.2 mV below the threshold in 3 of 30 seeds at ff_hot,
+   against 50 mV (worst 55.4 mV at tt and 63.2 mV at ss_cold). With the old bias cell the
+   worst seed at ff_hot kept 67.2 mV.
+Cause
+   Not traced. The nominal run at ff_hot gives 129.8 mV with either bias cell, so the mean is
+   not what moved. Over the 30 seeds at ff_hot the margin's mean is 121.3 mV and its sigma
+   42.3 mV, against 130.6 and 34.1 mV with the old bias cell. The new cell has more devices, so
+   every seed draws the detector's mismatch afresh, and whether the wider spread comes from
+   the new cell's mirrors (ithr and the squarer's tail) or from the new draws was not
+   separated. The zero-input current is first order in the upper quad's mismatch, which sets
+   most of the spread.
+Fix
+   None yet, and the row stands on the open list. The 1 after a 0 at the low level keeps
+   82.8 mV in its worst seed (ss_cold), so a higher threshold would move the two worst cases
+   towards each other, at a cost to sensitivity, which the chain over mismatch already shows
+   tight at ss_cold (43.7 mV for the first 1). More integrator swing, as the plan has it,
+   scales both margins. The stand-in for stage 2's output in this bench still has the
+   filters' tail after a 1, which flush now removes in the chain, but the tail is worth
+   little here: the detector bench's nominal run at ss, 1.62 V, 85 C (make crossed) gives
+   140.1 mV for a 0 and 138.1 mV for a 0 after a 1 at the high level.
+Run
+   CI's run (``.ci/run`` on a clean clone); ``signoff sim signoff/jamrel_review.toml
+   detector_margin --corner ff_hot`` over 30 seeds on the commit before the new bias cell and
+   nominally on both.
+
+Common-mode loops: met with the new bias, error amplifier and servo
+-------------------------------------------------------------------
+Symptom
+   The rows that the loops of the landed design missed (cmfb_phase_margin, servo_phase_margin,
+   cmfb_margin_mismatch, common_mode_mismatch and its stage-1 row, and stage_offset with its
+   cascode and switch rows) stood on the open list while the circuit was redesigned.
+Cause
+   See "Common-mode loops: margins that belong to no loop" and "Common-mode loops on the
+   cross-coupled mixer, before the new servo".
+Fix
+   The new stage core (vcm from a PTAT current and a PNP's VBE, a PMOS error amplifier on its
+   own split tails, separate input and load replicas, and an integrating servo on the input
+   devices' own gate bias with a gear) meets them all on the extracted filter in CI's run.
+   The worst loop margin at the locked corners is 68.0 degrees nominally (stage 1's fast loop
+   at ff_hot, 5.76 MHz) and 58.1 degrees over 30 seeds (the same loop, ff_hot). Each servo
+   crosses at 0.10 to 0.42 MHz, under a tenth of its fast loop. Stage 2's output common mode
+   stays within -30.4 and +24.0 mV at 3 sigma, stage 1's within -39.0 and +23.4 mV, each
+   output within 27.5 mV of vcm, the cascodes keep 115 mV and the switches 1.06 kOhm at worst.
+   The rows are off the open list.
+Run
+   CI's run (``.ci/run`` on a clean clone): the cmfb bench nominally at the three corners and
+   over 30 seeds at each, and stage_offset over 30 seeds at each.

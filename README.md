@@ -51,48 +51,55 @@ says so for these rows too.
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
 | decode: wrong bits of 1011 at 2 mV peak, 37 degrees (0) | 0 | 0 | 0 | chain bench |
-| integrator margin, worst of the four decisions, mV | 134.5 (a 0 after a 1) | 90.0 (the 1 after the 0) | 132.8 (a 0 after a 1) | same runs |
-| decode at 82 degrees over three mismatch seeds (own row, 0, tt) | 0, 0, 0 (worst margins 135.1, 70.3, 119.9 mV) | | | chain bench, jamrel_mismatch.toml |
-| enable edge to the first fall of dump, us (own row, 12.3 to 12.8) | 12.583 | 12.586 | 12.582 | chain bench |
-| supply power while decoding, ctrl's cells left out, uW (not a row) | 66.3 (58.1 to 70.2 over the three seeds) | 47.5 | 97.3 | chain bench |
-| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 39.3 | 42.4 | 36.2 | rejection bench |
-| power-down current, nA (at most 200, ff_hot) | | | 2.07 | powerdown bench |
-| comparator offset, sigma of 30 samples, mV (at most 5) | 1.69 to 1.82 over the corners | | | comparator bench |
-| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 58.8 | | | power bench |
-| common-mode loop phase margin, degrees (at least 45) | 65.9 | 47.9 | 65.3 | cmfb bench |
-| bias start-up, us (at most 3) | 0.46 | 0.92 | 0.33 | startup bench |
-| input noise at 5 MHz, an estimate from .noise with ph0 held on, nV/rtHz (stretch, at most 30) | 37.0 | | | noise bench |
-| rejection at the second filter output, jamrel_filter alone, dB (at least 30) | 40.1 | 42.3 | 37.3 | filter bench |
-| in-band gain of both stages, jamrel_filter alone, dB | 32.2 | 32.1 | 31.2 | same runs |
-| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.0027 | 0.0032 | 0.0027 | same runs |
-| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 103.0, unmet | 104.1, unmet | 103.0, unmet | nodecap bench |
-| DRC (KLayout deck and Magic), LVS (netgen), capacitance extraction of jamrel_filter | clean, matched, done | | | area 0.0419 mm2 (374.2 by 112.0 um) |
-| rejection of jamrel_filter over five mismatch seeds at ss_cold, dB (own row, at least 30) | | 41.0 to 42.9 | | filter bench |
-| servo phase margin, degrees (own row, at least 45) | 62.5 | 74.6 | 46.0 | servo bench |
-| stage-2 output settled within 20 mV after the enable edge, us (own row, at most 9) | 6.39 | 9.66, unmet | 4.21 | same runs |
-| stage-2 output common mode, mean and 3 sigma over 30 seeds, mV (own row, within 150) | -91 to +107 | -108 to +105 | -84 to +108 | cmfb bench |
-| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 83.9; 81.4 | 62.8; 81.1 | 97.1; 67.2 | detector_margin bench |
-| model's in-band gain against the extracted filter's, dB (at most 1.5, tt) | 0.097 (model 30.898, extracted 30.995) | | | model bench |
-| model's wrong bits of 1011 at 2 mV (own row, 0) and worst integrator margin, mV (own row, at least 50) | 0; 144.8 (a 0) | 0; 100.2 (the 1 after the 0) | 0; 145.6 (a 0) | same runs |
+| integrator margin, worst of the four decisions, mV | 136.7 (the 0) | 85.6 (the 1 after the 0) | 136.7 (the 0) | same runs |
+| enable edge to the first rise of flush, us (own row, 10.3 to 10.8) | 10.584 | 10.587 | 10.582 | same runs |
+| enable edge to the first fall of dump, us (own row, 12.3 to 12.8) | 12.583 | 12.585 | 12.582 | same runs |
+| largest error of a ph0 cycle from 200 ns, ns (own row, at most 2) | 0.055 | 0.134 | 0.035 | same runs |
+| supply power while decoding, ctrl's cells left out, uW (not a row) | 72.8 | 52.7 | 107.2 | same runs |
+| active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 74.7 | | | power bench |
+| power-down current, nA (at most 200, ff_hot) | | | 2.15 | powerdown bench |
+| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 39.0 | 41.7 | 36.0, stretch unmet | rejection bench |
+| comparator offset, sigma of 30 samples, mV (at most 5) | 2.40 | 2.36 | 2.39 | comparator bench |
+| worst common-mode loop phase margin, both stages, both gears, degrees (at least 45) | 71.5 | 71.2 | 68.0 | cmfb bench |
+| bias start-up, us (at most 3) | 0.56 | 1.11 | 0.42 | startup bench |
+| input noise at 5 MHz, an estimate from .noise with ph0 held on, nV/rtHz (stretch, at most 30) | 37.1, unmet | | | noise bench |
+| model's in-band gain against the extracted filter's, dB (at most 1.5, tt) | 0.162 (model 30.819, extracted 30.981) | | | model bench |
+| model's wrong bits of 1011 at 2 mV (own row, 0) and worst integrator margin, mV (own row, at least 50) | 0; 148.2 | 0; 92.2 | 0; 147.8 | same runs |
 | logic bench failures (0) and outputs unknown after reset (0) | 0; 0 | | | logic bench, Icarus |
-| jamrel_ctrl after the stock OpenROAD flow: route violations (0); worst setup and hold slack, slow and fast Liberty with a 5% derate, ns (at least 0) | 0; setup 19.379 slow, 19.808 fast; hold 0.522 slow, 0.190 fast | | | flow bench |
+| jamrel_ctrl after the stock OpenROAD flow: route violations (0); worst setup and hold slack, slow and fast Liberty with a 5% derate, ns (at least 0) | 0; setup 19.397 slow, 19.814 fast; hold 0.524 slow, 0.195 fast | | | flow bench |
+| rejection at the second filter output, jamrel_filter alone, dB (at least 30) | 39.8 | 42.2 | 36.9 | filter bench |
+| tone at 10.00 MHz against the in-band tone, jamrel_filter alone, dB (own row, at least 40) | 60.9 | 59.5 | 57.1 | same runs |
+| in-band gain of both stages, jamrel_filter alone, dB | 31.87 | 31.77 | 30.77 | same runs |
+| output at exactly 5.000 MHz with no input, referred to the input, mV (own row, at most 0.1) | 0.0048 | 0.0029 | 0.0093 | same runs |
+| capacitance on a stage-1 output besides the mixer, fF (own row, at most 50) | 106.2, unmet | 107.7, unmet | 105.4, unmet | nodecap bench |
+| DRC (KLayout deck and Magic), LVS (netgen), capacitance extraction of jamrel_filter | clean, matched, done | | | area 0.0571 mm2 (422.2 by 135.2 um) |
+| rejection of jamrel_filter over five mismatch seeds, dB (own row, at least 30) | | 41.7 to 42.3 | | filter bench |
+| vcm, mV (own row, 510 to 590) | 551.6 | 544.1 | 558.2 | stage bench |
+| switch Ron at the top of the swing, and with the 3-sigma offset, kOhm (own rows, at most 3) | 0.64; 0.73 | 1.54; 2.43 | 0.48; 0.52 | same runs |
+| worst loop phase margin over 30 seeds, degrees (own row, at least 45) | 61.0 | 59.8 | 58.1 | cmfb bench |
+| stage-2 and stage-1 output common mode at 3 sigma over 30 seeds, mV (own rows, within 50) | -28.1 to +23.3; -36.2 to +22.5 | -27.1 to +22.7; -35.0 to +21.9 | -30.4 to +24.0; -39.0 to +23.4 | same runs |
+| worst output from vcm (within 80), cascode margin and switch Ron over 30 seeds, ph0 and ph2 on (own rows) | 25.7 mV; 180 mV; 0.56 kOhm | 25.0 mV; 207 mV; 1.06 kOhm | 27.5 mV; 115 mV; 0.45 kOhm | stage_offset bench |
+| error amplifier tail margin over 30 seeds, mV (own row, at least 50) | 458 | 226 | 716 | error_tail bench |
+| overshoot and swing back after a 5 mV step on stage 2's reference, worst of 30 seeds, % (own rows, at most 20 and 5) | | 23.7, unmet; 2.4 | 40.95, unmet; 3.75 | cm_step bench |
+| stage-1 and stage-2 output common mode settled within 20 mV after the enable edge, us (own rows, at most 9) | 4.80; 8.33 | 7.21; 10.25, unmet | 3.11; 7.89 | servo bench |
+| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 110.5; 55.4 | 82.8; 63.2 | 133.0; 32.3, unmet | detector_margin bench |
 
-The rows not listed here (the clock generator's and the stage's own rows, the detector's
+The rows not listed here (the clock generator's rows, the stage's gains, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
-The stage bench reads single stages on their schematic, which no longer carries wire loads,
-so its gains are a little high; the filter bench gives the extracted gain.
+The stage bench reads single stages on their schematic, which carries no wire loads, so its
+gains are a little high; the filter bench gives the extracted gain.
 
-The second drawing of the filter cut the wiring on the stage-1 outputs and made the two sides
-mirror images, which took the clock tone from 0.159 to 0.0027 mV and the output node from
-118.4 to 103.0 fF at tt (Design failures, "Layout: output node capacitance and clock tone,
-second drawing"). The node's limit needs a change of the circuit and stays open. The chain's
-integrator at the first 1 rose from 222 to 294 mV at tt between the two drawings; we take it
-to be the smaller detuning, which was not traced.
+The present drawing of the filter is the cross-coupled mixer with its flush switches and the
+new stage core. It puts 105 to 108 fF on a stage-1 output besides the mixer; the node's limit
+needs a change of the circuit and stays open (Design failures, "Layout: output node
+capacitance and rejection, cross-coupled mixer"). Against the four-path drawing, the
+cross-coupled mixer takes a tone at 10 MHz from 6 dB below the carrier to 57 dB or more below.
 
-The loops are weaker under mismatch and at corners outside the locked three than the table
-shows: over 30 seeds at ss_cold the fast common-mode loop keeps only 13.8 degrees in its worst
-seed, and the servo's margin and the switches' resistance miss at some crossed corners. See
-the open list, signoff/pending, which CI prints.
+The loops hold 58 degrees or more in every seed at the locked corners and 69 degrees or more
+at the crossed ones (below). What stays open is in signoff/pending, which CI prints: stage 2's
+common mode settles late at ss_cold, a step on its reference overshoots in one hump, the 0
+after a 1 under mismatch at ff_hot keeps less than 50 mV in the detector margin bench, and
+the node capacitance and the two stretch rows.
 
 ### Crossed corners
 
@@ -117,15 +124,20 @@ datasheet.
 ### Records too long for CI
 
 `make records` runs the real-number model at tt over input level, carrier phase, carrier offset
-and clock duty, and over input frequency from 1 to 10 MHz beside four transient runs of the
-extracted filter. Its run on this machine (about 12 minutes on five cores) found every level
-from 1.2 mV up decoded and the first error at 1.0 mV, and no wrong bit over the full turn of
-phase, offsets up to 50 kHz either way, or 45% and 55% duty. The datasheet gives the tables and
-plots, and where the model and the extracted filter part.
+and clock duty, and over input frequency from 1 to 10 MHz beside six transient runs of the
+extracted filter. Its run on this machine on this tree (28 minutes on four cores, beside other
+runs) found every level from 1.2 mV to 20 mV decoded and the first error at 1.0 mV, and no
+wrong bit over the full turn of phase, offsets up to 50 kHz either way, or 45% and 55% duty.
+With flush the 0 after a 1 keeps 148.2 mV at 20 mV, where the four-path filter kept 16.9 mV.
+The datasheet gives the tables and plots, and where the model and the extracted filter part.
 
-`make decode-mismatch` runs the chain over five mismatch seeds at each corner (15 runs of about
-20 minutes each). It has not been run yet; CI runs three seeds at tt, at 82 degrees of carrier
-phase (row decode_mismatch, in signoff/jamrel_mismatch.toml).
+`make decode-mismatch` runs the chain at 82 degrees of carrier phase over five mismatch seeds
+at each corner (15 runs of 20 to 24 CPU minutes, from signoff/records/jamrel_mismatch.toml).
+Its run on this machine on this tree took 62 minutes on eight cores beside other runs and
+decoded every bit of all 15 runs. The worst margins were 121.9 mV at tt, 123.8 mV at ff_hot
+and 43.7 mV at ss_cold, where the first 1 after the hold falls under the detector's 50 mV rule
+in two of the five seeds (43.7 and 46.5 mV). CI no longer runs three of these seeds at tt, for
+its time (Design failures, "CI: 64 minutes on 8 cores").
 
 ### CPU time
 
