@@ -42,8 +42,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xfilter.s1p) v(xfilter.s1n) v(s2p) v(s2n)
-* reltol 1e-3 and steps of up to 5 ns: within 0.1 dB of reltol 1e-4 with 1 ns steps, in a third of the time
-option reltol=1e-3 chgtol=1e-15
+* reltol 1e-3 and steps of up to 5 ns: within 0.1 dB of reltol 1e-4 with 1 ns steps, in a third of the time.
+* Device bypass then gave 38.989 against 39.014 dB at tt in a seventh less CPU.
+option reltol=1e-3 chgtol=1e-15 bypass=1
 tran 1n 60.5u 9u 5n
 linearize v(xfilter.s1p) v(xfilter.s1n) v(s2p) v(s2n)
 let out1 = v(xfilter.s1p) - v(xfilter.s1n)

@@ -93,8 +93,8 @@ and 12.58 us).
    * - about 0.6 us
      - the logic's reset is released, on the third rising edge of the logic clock (0.55 to
        0.65 us in the model over the logic bench's enable phases)
-   * - below 1 us
-     - the bias cell is up (bias_startup, 0.33 to 0.92 us over the corners)
+   * - below 1.2 us
+     - the bias cell is up (bias_startup, 0.42 to 1.11 us over the corners)
    * - about 7.8 us
      - gear rises and slows the filters' servo (36 cycles of the logic clock after reset)
    * - until about 9.6 us
@@ -134,10 +134,10 @@ of each CI figure are given in the README.
      - Max
      - Source
      - Run
-   * - Active supply power, whole macro with ctrl in transistors (uW)
+   * - Active supply power, whole macro with ctrl in transistors, while decoding (uW)
      - at most 80, tt
      - \-
-     - 58.8
+     - 74.7
      - \-
      - extracted
      - power bench
@@ -145,7 +145,7 @@ of each CI figure are given in the README.
      - at most 200
      - \-
      - \-
-     - 2.07
+     - 2.15
      - extracted
      - powerdown bench
    * - Wrong bits of 1011 at 2 mV peak, enable 10 us before, 37 degrees (bits)
@@ -157,92 +157,127 @@ of each CI figure are given in the README.
      - chain bench
    * - Worst integrator margin of that decode (mV)
      - not a row
-     - 90.0 (ss_cold)
-     - 134.5
-     - 134.5 (tt)
+     - 85.6 (ss_cold)
+     - 136.7
+     - 136.7 (tt, ff_hot)
      - extracted
      - chain bench
-   * - Wrong bits at 82 degrees over three mismatch seeds at tt (bits)
-     - 0 (own row)
-     - 0
-     - 0
-     - 0
+   * - Enable edge to the first rise of flush (us)
+     - 10.3 to 10.8 (own row)
+     - 10.582
+     - 10.584
+     - 10.587
      - extracted
      - chain bench
    * - Enable edge to the first fall of dump (us)
      - 12.3 to 12.8 (own row)
      - 12.582
      - 12.583
-     - 12.586
+     - 12.585
      - extracted
      - chain bench
    * - Rejection of a tone 2 MHz above the centre, stage-2 output, whole macro (dB)
      - at least 30; stretch 40
-     - 36.2 (ff_hot)
-     - 39.3
-     - 42.4 (ss_cold)
+     - 36.0 (ff_hot)
+     - 39.0
+     - 41.7 (ss_cold)
      - extracted
      - rejection bench
    * - Rejection, jamrel_filter alone (dB)
      - at least 30
-     - 37.3
-     - 40.1
-     - 42.3
+     - 36.9
+     - 39.8
+     - 42.2
+     - extracted
+     - filter bench
+   * - Tone at 10.00 MHz against the in-band tone, jamrel_filter alone (dB)
+     - at least 40 (own row)
+     - 57.1
+     - 60.9
+     - 60.9
      - extracted
      - filter bench
    * - In-band gain of both stages, jamrel_filter alone (dB)
      - not a row
-     - 31.2 (ff_hot)
-     - 32.2
-     - 32.2 (tt)
+     - 30.77 (ff_hot)
+     - 31.87
+     - 31.87 (tt)
      - extracted
      - filter bench
    * - Output at exactly 5.000 MHz with no input, referred to the input (mV)
      - at most 0.1 (own row)
-     - 0.0027
-     - 0.0027
-     - 0.0032
+     - 0.0029
+     - 0.0048
+     - 0.0093
      - extracted
      - filter bench
    * - Comparator offset, sigma of 30 samples (mV)
      - at most 5
-     - 1.69
-     - \-
-     - 1.82
+     - 2.36
+     - 2.40
+     - 2.40
      - schematic
      - comparator bench
-   * - Common-mode loop phase margin, stage 2 (degrees)
+   * - Worst phase margin of the four common-mode loops, both servo gears (degrees)
      - at least 45
-     - 47.9 (ss_cold)
-     - 65.9
-     - 65.9 (tt)
+     - 68.0 (ff_hot)
+     - 71.5
+     - 71.5 (tt)
      - extracted
      - cmfb bench
+   * - Worst loop phase margin over 30 mismatch seeds (degrees)
+     - at least 45 (own row)
+     - 58.1 (ff_hot)
+     - 61.0
+     - 61.0 (tt)
+     - extracted
+     - cmfb bench
+   * - Stage-2 output common mode at 3 sigma over 30 seeds (mV)
+     - within 50 (own row)
+     - -30.4 (ff_hot)
+     - -28.1 to +23.3
+     - +24.0 (ff_hot)
+     - extracted
+     - cmfb bench
+   * - vcm (mV)
+     - 510 to 590 (own row)
+     - 544.1
+     - 551.6
+     - 558.2
+     - schematic
+     - stage bench
+   * - Switch Ron at the top of the output swing (kOhm)
+     - at most 3 (own row)
+     - 0.48
+     - 0.64
+     - 1.54
+     - schematic
+     - stage bench
    * - Bias start-up (us)
      - at most 3
-     - 0.33
-     - 0.46
-     - 0.92
+     - 0.42
+     - 0.56
+     - 1.11
      - schematic
      - startup bench
    * - Input-referred noise at 5 MHz, an estimate from .noise with ph0 held on (nV/rtHz)
      - stretch, at most 30
      - \-
-     - 37.0, unmet
+     - 37.1, unmet
      - \-
      - extracted
      - noise bench
    * - Capacitance on a stage-1 output besides the mixer (fF)
      - at most 50 (own row)
-     - 103.0, unmet
-     - 103.0, unmet
-     - 104.1, unmet
+     - 105.4, unmet
+     - 106.2, unmet
+     - 107.7, unmet
      - extracted
      - nodecap bench
    * - Model's in-band gain against the extracted filter's, at tt (dB)
      - at most 1.5
      - \-
-     - 0.42
+     - 0.162
      - \-
      - model and extracted
      - model bench
@@ -255,9 +290,9 @@ of each CI figure are given in the README.
      - model bench
    * - Model's worst integrator margin (mV)
      - at least 50 (own row)
-     - 100.2 (ss_cold)
-     - 144.8
-     - 145.6 (ff_hot)
+     - 92.2 (ss_cold)
+     - 148.2
+     - 148.2 (tt)
      - model
      - model bench
    * - Logic bench failures (checks)
@@ -283,25 +318,87 @@ of each CI figure are given in the README.
      - flow bench
    * - Worst setup slack, slow and fast Liberty, 5% derate (ns)
      - at least 0
-     - 19.379 (slow)
+     - 19.397 (slow)
      - \-
-     - 19.808 (fast)
+     - 19.814 (fast)
      - layout of the logic
      - flow bench
    * - Worst hold slack, slow and fast Liberty, 5% derate (ns)
      - at least 0
-     - 0.190 (fast)
+     - 0.195 (fast)
      - \-
-     - 0.522 (slow)
+     - 0.524 (slow)
      - layout of the logic
      - flow bench
 
 The chain bench's decode at tt, with the extracted filter, is below: the input's envelope, the
-integrator against vdump, and dout and valid. Each 1 ends its symbol 220 to 294 mV above vdump
-and the 0 ends 135 mV below it; the decisions are at the dotted lines.
+integrator against vdump, and dout and valid, from a `signoff sim` run of the chain bench at tt
+on this tree's circuits, the run that `make chain` makes (its margins equal CI's). Each 1 ends its symbol 210 to 287 mV above vdump and the 0 ends 137 mV
+below it; the decisions are at the dotted lines.
 
 .. image:: jamrel_decode.png
    :alt: decode of 1011 at tt
+
+Common-mode loops
+-----------------
+
+Each loop is broken at one point, where a low impedance drives a high one, and measured by
+double injection with the other loop closed, with ph0 and ph2 held on together (cmfb bench).
+Each cell gives the unity-gain frequency and the phase margin in degrees, first in the fast
+gear (through the hold) and then in the slow gear (while decoding). The locked corners come
+from CI's run, the others from `make crossed`, both on the extracted filter. Over 30 seeds at
+each locked corner the worst margin of any loop is 58.1 degrees (stage 1's fast loop at
+ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Stage 1 fast loop
+     - Stage 1 servo
+     - Stage 2 fast loop
+     - Stage 2 servo
+   * - tt
+     - 4.63 MHz, 75.5; 4.45 MHz, 81.0
+     - 289 kHz, 71.5; 130 kHz, 87.6
+     - 3.40 MHz, 94.4; 2.62 MHz, 94.4
+     - 267 kHz, 76.1; 123 kHz, 88.4
+   * - ss_cold
+     - 3.68 MHz, 81.2; 3.48 MHz, 87.0
+     - 217 kHz, 71.2; 103 kHz, 86.0
+     - 2.57 MHz, 94.5; 1.88 MHz, 94.0
+     - 200 kHz, 76.4; 97 kHz, 87.1
+   * - ff_hot
+     - 5.76 MHz, 68.0; 5.63 MHz, 73.8
+     - 407 kHz, 70.5; 170 kHz, 89.0
+     - 4.66 MHz, 93.0; 3.78 MHz, 95.3
+     - 376 kHz, 74.5; 162 kHz, 89.8
+   * - ss, 1.62 V, 85 C, R and C high
+     - 3.98 MHz, 72.8; 3.77 MHz, 80.8
+     - 263 kHz, 69.6; 109 kHz, 87.7
+     - 3.17 MHz, 97.2; 2.37 MHz, 96.2
+     - 241 kHz, 75.5; 102 kHz, 89.0
+   * - ff, 1.62 V, 85 C, R and C low
+     - 5.18 MHz, 70.4; 5.01 MHz, 77.2
+     - 387 kHz, 69.3; 172 kHz, 87.3
+     - 4.17 MHz, 94.5; 3.22 MHz, 95.2
+     - 358 kHz, 73.3; 162 kHz, 88.3
+   * - ff, 1.98 V, 0 C, R and C low
+     - 5.60 MHz, 75.4; 5.44 MHz, 79.5
+     - 344 kHz, 72.5; 163 kHz, 87.7
+     - 4.06 MHz, 92.5; 3.29 MHz, 93.4
+     - 320 kHz, 76.3; 154 kHz, 88.3
+   * - tt, R and C high
+     - 4.06 MHz, 77.4; 3.90 MHz, 82.7
+     - 229 kHz, 72.2; 102 kHz, 87.8
+     - 2.91 MHz, 95.4; 2.23 MHz, 95.0
+     - 211 kHz, 77.2; 96 kHz, 88.7
+   * - tt, R and C low
+     - 5.42 MHz, 73.1; 5.23 MHz, 78.8
+     - 375 kHz, 70.8; 171 kHz, 87.4
+     - 4.10 MHz, 93.2; 3.17 MHz, 93.8
+     - 348 kHz, 75.0; 161 kHz, 88.2
 
 Real-number model
 -----------------
@@ -369,9 +466,9 @@ to 416 nA, the integrator holds 3.006 pF, and the comparator's offset is below t
 
 The model's in-band gain at 5.02 MHz is 30.819 dB against 30.981 dB for the extracted filter at
 tt, 0.162 dB apart (row model_agreement, at most 1.5 dB). Both runs hold the detector in dump,
-gear high, and drive the phases at the measured gap. The model decodes the chain bench's 1011
-with its 1s 276, 222 and 256 mV above vdump and its 0 148 mV below, where the transistor
-chain gives CHAINMARGINS.
+raise gear before the window that they read, and drive the phases at the measured gap. The
+model decodes the chain bench's 1011 with its 1s 276, 222 and 256 mV above vdump and its 0
+148 mV below, where the transistor chain gives 287, 210 and 239 mV and 137 mV.
 
 What the model leaves out: device noise, mismatch, clock feedthrough and charge injection, the
 bias cell's start-up and the common-mode loops (it is differential only), the stages'

@@ -81,15 +81,17 @@ First review
      - Detuning was missing from the rejection budget, which then misses the stretch 40 dB
        at ff_hot.
      - minor
-     - Under 50 fF on each output node besides the mixer, and Cn of 0.8 pF.
-     - rejection bench at ff_hot; stage bench (output_node_capacitance).
+     - Under 50 fF on each output node besides the mixer, and Cn of 0.8 pF a path (two
+       cross-coupled 1.6 pF capacitors a stage since the third revision).
+     - rejection bench at ff_hot; nodecap bench on the extracted filter
+       (output_node_capacitance, unmet and open).
    * - R10
      - Budget lines for the clock generator, the logic and the chain bench's run time were
        low.
      - minor
      - Lines raised, the logic runs at 5 MHz with 15 flops, and no planted fault reruns the
        chain bench.
-     - chain bench (active_power), powerdown bench, CI's own time.
+     - power bench (active_power), powerdown bench, CI's own time.
 
 Second review
 -------------

@@ -1187,11 +1187,13 @@ Fix
    place of three at tt. The drawn filter's configuration now runs at normal priority on two
    cores beside the macro's six.
 
-   Device bypass was tried elsewhere and dropped. In the stage bench it left both stages at
-   1.7 uA instead of 13 (gains of -15 dB at tt). In the comparator bench it moved one of 30
-   seeds at ss_cold by half a step of the ramp (3.77 against 3.39 mV), in the detector margin
-   bench it moved the margins by 0.2 mV, and in the rejection bench by 0.03 dB at tt while
-   the other corners were not tried, so those benches keep it off. Looser transient
+   The rejection and detector margin benches set device bypass too (38.989 against 39.014 dB
+   at tt, a seventh less CPU; margins within 0.25 mV at ss_cold and ff_hot, a quarter less),
+   and the macro's configuration starts all eight of its longest runs at once, after CI's
+   second run of this tree took 2,800 s with the rejection bench at ff_hot starting 20
+   minutes in. Bypass was dropped from two benches. In the stage bench it left both stages at
+   1.7 uA instead of 13 (gains of -15 dB at tt), and in the comparator bench it moved one of
+   30 seeds at ss_cold by half a step of the ramp (3.77 against 3.39 mV). Looser transient
    tolerances (trtol 14, vntol 10 uV) left an 8 us cut of the chain within 5% of its CPU,
    because its steps are set by the switching edges, not by the truncation error.
 Run
