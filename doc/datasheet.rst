@@ -180,7 +180,7 @@ of each CI figure are given in the README.
      - at least 30; stretch 40
      - 36.0 (ff_hot)
      - 39.0
-     - 41.7 (ss_cold)
+     - 41.8 (ss_cold)
      - extracted
      - rejection bench
    * - Rejection, jamrel_filter alone (dB)

@@ -189,7 +189,7 @@ the output common mode and the detector under mismatch. Its review found the cas
      - The chain runs ctrl in Icarus, CI keeps what the specification's check needs and a
        few seeds, and longer sweeps are make targets with recorded results. The benches
        run the extracted filter with its fingers merged, with KLU.
-     - CI's own time (41 minutes on a clean clone) and each bench's time, in the README.
+     - CI's own time (42 minutes on a clean clone) and each bench's time, in the README.
    * - C5
      - A bridge with a band between its two thresholds reports an unknown on every edge,
        which Icarus counts as an edge, so the hold would end early.

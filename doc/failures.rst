@@ -1196,6 +1196,8 @@ Fix
    30 seeds at ss_cold by half a step of the ramp (3.77 against 3.39 mV). Looser transient
    tolerances (trtol 14, vntol 10 uV) left an 8 us cut of the chain within 5% of its CPU,
    because its steps are set by the switching edges, not by the truncation error.
+   CI's runs of this tree then took 2,800 s and, with the eight longest runs together and
+   bypass in the two benches, 2,502 s (324 CPU minutes).
 Run
    ``signoff sim signoff/jamrel.toml cmfb --corner tt`` before and after; the step bench's
    records of the previous runs truncated by hand; ``signoff sim`` of the stage, power,
@@ -1230,7 +1232,8 @@ Detector: the 0 after a 1 under 50 mV at ff_hot
 -----------------------------------------------
 Symptom
    In CI's run of the tree with the new bias cell, the detector margin bench put the 0 after a
-   1 at the high level 32.3, 40.6 and 41.2 mV below the threshold in 3 of 30 seeds at ff_hot,
+   1 at the high level 32.3, 40.6 and 41.2 mV below the threshold in 3 of 30 seeds at ff_hot
+   (32.2, 40.7 and 41.2 mV with device bypass in the bench),
    against 50 mV (worst 55.4 mV at tt and 63.2 mV at ss_cold). With the old bias cell the
    worst seed at ff_hot kept 67.2 mV.
 Cause

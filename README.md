@@ -58,7 +58,7 @@ says so for these rows too.
 | supply power while decoding, ctrl's cells left out, uW (not a row) | 72.8 | 52.7 | 107.2 | same runs |
 | active power of the whole macro, ctrl in transistors, uW (at most 80, tt) | 74.7 | | | power bench |
 | power-down current, nA (at most 200, ff_hot) | | | 2.15 | powerdown bench |
-| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 39.0 | 41.7 | 36.0, stretch unmet | rejection bench |
+| rejection at the second filter output, whole macro, dB (at least 30; stretch 40) | 39.0 | 41.8 | 36.0, stretch unmet | rejection bench |
 | comparator offset, sigma of 30 samples, mV (at most 5) | 2.40 | 2.36 | 2.39 | comparator bench |
 | worst common-mode loop phase margin, both stages, both gears, degrees (at least 45) | 71.5 | 71.2 | 68.0 | cmfb bench |
 | bias start-up, us (at most 3) | 0.56 | 1.11 | 0.42 | startup bench |
@@ -82,7 +82,7 @@ says so for these rows too.
 | error amplifier tail margin over 30 seeds, mV (own row, at least 50) | 458 | 226 | 716 | error_tail bench |
 | overshoot and swing back after a 5 mV step on stage 2's reference, worst of 30 seeds, % (own rows, at most 20 and 5) | | 23.7, unmet; 2.4 | 40.95, unmet; 3.75 | cm_step bench |
 | stage-1 and stage-2 output common mode settled within 20 mV after the enable edge, us (own rows, at most 9) | 4.80; 8.33 | 7.21; 10.25, unmet | 3.11; 7.89 | servo bench |
-| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 110.5; 55.4 | 82.8; 63.2 | 133.0; 32.3, unmet | detector_margin bench |
+| worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 110.3; 55.4 | 82.7; 63.2 | 132.7; 32.2, unmet | detector_margin bench |
 
 The rows not listed here (the clock generator's rows, the stage's gains, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
@@ -143,41 +143,40 @@ its time (Design failures, "CI: 64 minutes on 8 cores").
 
 | Bench | Time of one run |
 |---|---|
-| chain | 24.4 to 25.6 min in CI; 21 min at tt with one other run beside it |
-| rejection | 13.8 to 14.1 min in CI; 10 min at tt alone |
-| power | 12.3 min in CI; 10.3 min alone |
-| filter | 3.8 min at tt alone |
-| model | 4.3 min at tt in CI (about half of it the extracted filter's gain run, made at tt only), 1.7 to 2 min at the other corners |
-| flow | 3.2 CPU min (2.6 min on two cores) alone |
-| powerdown | 2.2 min in CI |
-| clkgen | 2.9 min alone (before KLU) |
-| stage | 2.7 min alone (before KLU) |
-| logic | 1.0 min in CI, 59 s alone in Icarus, nearly all of it the model's 0.25 ns step |
-| detector | 51 s alone (before KLU) |
-| startup | 36 to 42 s in CI |
-| nodecap | about 25 s in CI |
-| comparator | 12 to 24 s a sample in CI (90 samples in all) |
-| detector_margin | 12 s a sample (30 samples at each corner) |
-| cmfb | 3 s a sample (30 samples at each corner, and the nominal runs) |
-| servo, noise | a few seconds each |
+| chain | 26.0 to 29.3 min in CI; 20.1 to 21.8 CPU min at ss_cold and ff_hot with other runs beside it |
+| rejection | 19.9 to 21.9 min in CI; 13.8 CPU min at tt beside other runs (16.0 without bypass) |
+| power | 22.8 min in CI; 15.9 CPU min at tt beside other runs |
+| model | 3.2 to 8.7 min in CI (the longest at tt, with the extracted filter's gain run); run twice, once more for the planted integrator fault |
+| filter | 4.3 to 5.5 min in CI; 4.0 CPU min at tt |
+| flow | 2.7 min in CI |
+| powerdown | 2.6 min in CI |
+| clkgen, stage | about 3 CPU min each at tt (stage 2.9 with steps of up to 5 ns) |
+| logic | 1.4 min in CI |
+| detector | about 1 CPU min |
+| startup | 38 to 46 s in CI |
+| cm_step | 16 to 21 s a sample (60 samples) |
+| cmfb | 15 s a sample at tt alone (93 runs in our configuration, 3 in the macro's), 33 s before the nodesets |
+| detector_margin | 8 s a sample alone with bypass, 11 s without (90 samples) |
+| comparator | 10 s a sample alone, 10 to 26 s in CI (90 samples) |
+| stage_offset, error_tail | 3 to 4 s a sample (90 samples each) |
+| servo, noise, nodecap | a few seconds each |
 
-"In CI" is the time from a run's first file to its last in CI's run, with six runs of the
-macro's configuration and three of the mismatch seeds on the eight cores, so it is somewhat
-above the run's CPU time. The runs of the other two configurations ran at a lower priority
-beside them, so their times in CI are not CPU times; theirs come from `signoff sim` runs at tt
-on this machine, with at most four runs at once. Eight copies of a cut of the chain run at once
-took 1.3 times the CPU of two.
+"In CI" is the time from a run's first file to its last in CI's run, with the macro's and the
+drawn filter's configurations at normal priority on the eight cores, so it is above the run's
+CPU time. Our own configuration runs at a lower priority beside them, so its times in CI are
+not CPU times; theirs come from `signoff sim` runs on this machine, mostly with other runs
+beside them. Eight copies of a cut of the chain run at once took 1.3 times the CPU of two.
 
-CI's whole run on a clean clone with an empty HOME (commit 78e45ce) took 2,133 s (36 minutes)
-on 8 cores, against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap
-is 120). jamrel and jamrel_mismatch ended SIGNOFF PASS, jamrel_filter and jamrel_review SIGNOFF
-OPEN with every failure on the open list. The six chain runs set the time (24.4 to 25.6
-minutes each). The three mismatch seeds have a configuration of their own
-(signoff/jamrel_mismatch.toml), so they start at once beside the macro's three corner runs;
-in the run before, with the seeds in the macro's configuration, they started about 18 minutes
-in and CI took 2,450 s. It was 5,497 s before the fingers of the extracted filter were merged,
-KLU was set and device bypass was set in the chain and filter benches (Design failures, "CI: 92
-minutes on 8 cores").
+CI's whole run on a clean clone with an empty HOME (commit d2112b8) took 2,502 s (42 minutes)
+on 8 cores and 324 CPU minutes, against an aim of 30 and a limit of 45 that the project set
+itself (CI's hard cap is 120). jamrel ended SIGNOFF PASS, jamrel_filter and jamrel_review
+SIGNOFF OPEN with every failure on the open list. The macro's configuration starts its eight
+longest runs together (the chain and rejection benches at each corner, power and powerdown),
+which end between 20 and 29 minutes in, and its three planted faults take about 10 minutes
+after its rows. The run of the commit before, with six of them and the rejection bench at
+ff_hot starting 20 minutes in, took 2,800 s; the one before that, whose planted logic fault
+no longer applied, 2,507 s; and the last one before this change 3,847 s (Design failures,
+"CI: 64 minutes on 8 cores").
 
 ## Ports
 
