@@ -1280,3 +1280,23 @@ Fix
 Run
    CI's run (``.ci/run`` on a clean clone): the cmfb bench nominally at the three corners and
    over 30 seeds at each, and stage_offset over 30 seeds at each.
+
+Records: the chain over mismatch and the crossed corners
+---------------------------------------------------------
+Symptom
+   The chain over five mismatch seeds at each corner had never been run, and make crossed had
+   not been run on the present drawing. Run now, the chain decodes every bit of all 15 runs,
+   but at ss_cold the first 1 after the hold ends 43.7 and 46.5 mV above the threshold in two
+   seeds, under the detector's 50 mV rule. make crossed meets every row at the five crossed
+   corners but one: stage 2's common mode settles at 10.84 us at tt with high resistors and
+   capacitors, against 9 us.
+Cause
+   The settling miss is the start-up race of pbias (see "Servo: stage 2 settles after 9 us at
+   ss_cold on the extracted filter"). The first 1's margin at ss_cold was not traced; the
+   detector margin bench, which holds the 50 mV rule over 30 seeds, gives 82.7 mV at worst
+   for a 1 after a 0 there.
+Fix
+   None. Both stand on the open list (servo_settling_crossed, decode_mismatch_margin), and the
+   record of the chain over mismatch leaves the open list, as it has now been run.
+Run
+   ``make decode-mismatch`` and ``make crossed`` on this tree.
