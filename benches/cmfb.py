@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import re
 import shutil
 import sys
 
@@ -22,7 +21,6 @@ BREAKS = [
 ]
 GEARS = ["low", "high"]
 FIGURES = ["cm_error_mv", "stage1_cm_error_mv"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def broken_filter(text):
@@ -74,13 +72,7 @@ def loop_lines(folder):
 
 
 def printed(output):
-    found = []
-    for name in FIGURES:
-        match = re.search(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
-        if not match:
-            raise MeasureError(f"the run printed no {name}")
-        found.append(f"{name} = {float(match.group(1)):.4g}")
-    return found
+    return [f"{name} = {value:.4g}" for name, value in measure.printed(output, FIGURES).items()]
 
 
 def main():

@@ -163,11 +163,24 @@ def decode(time, dout, valid, supply, decisions, pattern, settle, first_valid):
     return errors + premature, read, premature
 
 
-def ngspice(folder, name, deck=None):
-    """Run NAME.sp in folder (written from deck when given), keep its log, return what it printed."""
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed(output, names):
+    """{name: value} of the figures that a run printed as "name = number", each line alone."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"the run printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def ngspice(folder, name, deck):
+    """Write deck as NAME.sp in folder, run it, keep its log, and return what it printed."""
     folder = pathlib.Path(folder)
-    if deck is not None:
-        (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

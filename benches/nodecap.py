@@ -3,15 +3,15 @@
 
 import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 CELL = "jamrel_filter"
 PROBED = ["s1p", "s1n"]
 FIGURES = ["rout1_kohm", "cout1_ff"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class ProbeError(Exception):
@@ -49,16 +49,6 @@ def with_probe_pins(netlist, cell=CELL, nets=PROBED):
     return netlist + "\n\n" + "\n".join(probe) + "\n"
 
 
-def figures_of(output):
-    found = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
-        if not match:
-            raise ProbeError(f"the run printed no {name}")
-        found[name] = float(match.group(1))
-    return found
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -66,18 +56,13 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     if header.resolve() != (folder / "header.spice").resolve():
         shutil.copy(header, folder / "header.spice")
-    shutil.copy(pathlib.Path(__file__).with_suffix(".sp"), folder / "nodecap.sp")
-
-    done = subprocess.run(["ngspice", "-b", "nodecap.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "nodecap.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.MULTILINE):
-        raise ProbeError(f"ngspice failed, see {folder / 'nodecap.log'}")
-    for name, value in figures_of(done.stdout).items():
+    output = measure.ngspice(folder, "nodecap", pathlib.Path(__file__).with_suffix(".sp").read_text())
+    for name, value in measure.printed(output, FIGURES).items():
         print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ProbeError, KeyError, OSError) as error:
+    except (ProbeError, measure.MeasureError, KeyError, OSError) as error:
         sys.exit(f"nodecap: {error}")

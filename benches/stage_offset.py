@@ -4,7 +4,6 @@
 import math
 import os
 import pathlib
-import re
 import shutil
 import sys
 
@@ -15,7 +14,6 @@ from netlist import FILTER as CELL, FILTER_PINS as PORTS, NetlistError, check_fi
 
 PHASES = {"ph0", "ph1", "ph2", "ph3"}
 OUTPUTS = {"stage1_outp": "s1p", "stage1_outn": "s1n", "stage2_outp": "outp", "stage2_outn": "outn"}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The running mixer carries a stage's differential offset current on its capacitors, which
 # adds about 8 mV a side per uA to the static operating point, and the signal swings a
@@ -212,16 +210,6 @@ echo "ron_ohm = $&ron_ohm"
 """
 
 
-def printed(output, names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
-        if not match:
-            raise MeasureError(f"the run printed no {name}")
-        found[name] = float(match.group(1))
-    return found
-
-
 def switch_current(values, name, switches, output):
     """Current from an output into its mixer switches. BSIM4 gives id as a magnitude when the
     channel conducts from source to drain, so its sign is taken from vds."""
@@ -296,10 +284,10 @@ def main(running):
         shutil.copy(header, folder / "header.spice")
 
     names, deck = op_deck(stages)
-    values = printed(measure.ngspice(folder, "stage_offset", deck), names)
+    values = measure.printed(measure.ngspice(folder, "stage_offset", deck), names)
     figures, (top, number, side) = headroom(stages, values)
     switch = stages[number - 1].switches[side][0]
-    ron = printed(measure.ngspice(folder, "switch_ron", ron_deck(switch, top)), ["ron_ohm"])["ron_ohm"]
+    ron = measure.printed(measure.ngspice(folder, "switch_ron", ron_deck(switch, top)), ["ron_ohm"])["ron_ohm"]
     if not ron > 0:
         raise MeasureError(f"the switch gives {ron:g} Ohm")
     figures["ron_kohm"] = ron / 1e3

@@ -212,3 +212,34 @@ def test_pulse_end_high_at_start_is_not_a_pulse():
     signal = np.where(time < 3e-6, 1.8, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.pulse_end(time, signal, 0.9, 1e-6)
+
+
+def test_printed_figures_read_each_line_alone():
+    output = "rout1_kohm = 177.9\ncout1_ff = 6.32e+01\ncout1_ff_total = 9\nvcm_v = -.55\n"
+    assert measure.printed(output, ["cout1_ff", "rout1_kohm", "vcm_v"]) == {
+        "cout1_ff": 63.2, "rout1_kohm": 177.9, "vcm_v": -0.55}
+
+
+@pytest.mark.parametrize("output", [
+    "rout1_kohm = 177.9\ncout1_ff = \n",
+    "rout1_kohm = 177.9\ncout1_ff = nan\n",
+    "rout1_kohm = 177.9\ncout1_ff = 63.2 fF\n",
+    "rout1_kohm = 177.9\ncout1_ff_total = 63.2\n",
+    "",
+])
+def test_printed_figures_missing_or_garbled_fail(output):
+    with pytest.raises(measure.MeasureError, match="printed no (rout1_kohm|cout1_ff)"):
+        measure.printed(output, ["rout1_kohm", "cout1_ff"])
+
+
+def test_ngspice_returns_what_the_deck_printed(tmp_path):
+    deck = "divider\nv1 a 0 1.8\nr1 a b 2k\nr2 b 0 1k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
+    output = measure.ngspice(tmp_path, "divider", deck)
+    assert measure.printed(output, ["vb"]) == {"vb": 0.6}
+    assert (tmp_path / "divider.log").exists()
+
+
+def test_ngspice_failure_is_an_error(tmp_path):
+    deck = "broken\nv1 a 0 1.8\nr1 a b nowhere\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError, match="broken.log"):
+        measure.ngspice(tmp_path, "broken", deck)

@@ -43,10 +43,3 @@ def test_probe_needs_the_cell():
 def test_probe_refuses_a_net_that_is_a_pin():
     with pytest.raises(nodecap.ProbeError, match="already a pin"):
         nodecap.with_probe_pins(NETLIST, nets=["outp"])
-
-
-def test_figures_read_and_missing():
-    output = "rout1_kohm = 177.9\ncout1_ff = 6.32e+01\n"
-    assert nodecap.figures_of(output) == {"rout1_kohm": 177.9, "cout1_ff": 63.2}
-    with pytest.raises(nodecap.ProbeError, match="cout1_ff"):
-        nodecap.figures_of("rout1_kohm = 177.9\ncout1_ff = \n")

@@ -5,7 +5,6 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import stage_offset  # noqa: E402
-from measure import MeasureError  # noqa: E402
 from netlist import NetlistError  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -95,8 +94,6 @@ def test_a_missing_value_fails():
     del values["stage2_outn_switch1_id"]
     with pytest.raises(KeyError):
         stage_offset.headroom(stages, values)
-    with pytest.raises(MeasureError, match="stage2_outn_v"):
-        stage_offset.printed("vcm_v = 0.55\nstage2_outn_v = nan\n", ["vcm_v", "stage2_outn_v"])
 
 
 def test_the_decks_name_every_device_as_ngspice_does():
