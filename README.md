@@ -176,7 +176,11 @@ which end between 20 and 29 minutes in, and its three planted faults take about 
 after its rows. The run of the commit before, with six of them and the rejection bench at
 ff_hot starting 20 minutes in, took 2,800 s; the one before that, whose planted logic fault
 no longer applied, 2,507 s; and the last one before this change 3,847 s (Design failures,
-"CI: 64 minutes on 8 cores").
+"CI: 64 minutes on 8 cores"). Commit a1025d5, after it, moved the ngspice runner and the
+reader of printed figures of the cmfb, stage_offset and nodecap benches into the shared
+measurement code. Those three benches, rerun once at tt with `signoff sim`, gave the same
+figures (71.47 degrees, 106.2 fF, 3.46 mV from vcm), and the unit tests pass; CI was not run
+again on that commit.
 
 ## Ports
 
