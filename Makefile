@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl flow layout extract plot-layout test main chain filter sim signoff decode-mismatch \
+.PHONY: all build ctrl flow layout extract plot-layout test main chain filter sim signoff decode-mismatch decode-first-one \
 	crossed model-params records plots clean
 
 all: build
@@ -90,6 +90,13 @@ decode-mismatch: build
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/records/decode_mismatch_tt.txt build/records/decode_mismatch_ss_cold.txt \
 		build/records/decode_mismatch_ff_hot.txt; exit $$status
+
+# the chain over twelve mismatch seeds at ss_cold, for the first 1 after the hold
+decode-first-one: build
+	mkdir -p build/records
+	signoff sim signoff/records/jamrel_mismatch.toml chain --corner ss_cold --samples 12 -j 6 \
+		--out build/records/decode_first_one > build/records/decode_first_one.txt 2>&1; \
+		status=$$?; cat build/records/decode_first_one.txt; exit $$status
 
 # each block's short benches once at the corners that the locked ones leave out
 CROSSED := ss_hot ff_hot_low ff_cold_high tt_rc_high tt_rc_low
