@@ -239,6 +239,14 @@ of each CI figure are given in the README.
      - +24.0 (ff_hot)
      - extracted
      - cmfb bench
+   * - Offset of the squarer's gates from their levels during the first symbol, worst of 30
+       seeds (mV)
+     - at most 30 (own row)
+     - 6.0 (ff_hot)
+     - 43.8, unmet
+     - 1107.6 (ss_cold), unmet
+     - extracted
+     - first_symbol bench
    * - vcm (mV)
      - 510 to 590 (own row)
      - 544.1
@@ -570,6 +578,11 @@ decoded 1011 with no wrong bit in all 15 runs. The worst margins were 121.9 mV a
 123.8 mV at ff_hot, both a 0, and 43.7 mV at ss_cold, the first 1 after the hold, which
 falls under 50 mV in two of the five seeds there (43.7 and 46.5 mV).
 
+The decode fails at ss_cold in some mismatch samples. `make decode-first-one` runs the same
+chain over twelve seeds at ss_cold: in one the first 1 after the hold ends 36.1 mV under the
+threshold and reads as 0, and four more keep 8.0, 43.7, 46.5 and 49.4 mV on it, under the
+detector's 50 mV rule (extracted filter, a run on this machine outside CI).
+
 Layout
 ------
 
@@ -600,8 +613,16 @@ These stand in signoff/pending, which CI prints, each with its best figure:
   capacitor about 10 fF more, so the limit needs a change of the circuit.
 * The stretch rows are unmet: rejection 36.0 dB at ff_hot against 40 dB, and input noise
   37.1 nV/rtHz at tt against 30 nV/rtHz.
+* The decode fails at ss_cold in some mismatch samples. In one of twelve samples of the chain
+  the first 1 after the start-up hold ends 36.1 mV under the threshold and reads as 0, and in
+  another it keeps 8.0 mV (make decode-first-one). Stage 2's common mode is still settling when
+  dump first falls, and the detector's gates, which float on their coupling capacitors while
+  dump is low, follow it away from their levels (first_symbol bench, up to 1107.6 mV at
+  ss_cold and 43.8 mV at tt against 30 mV). The bias cell's current error lowers a 1's signal
+  in other samples.
 * Stage 2's output common mode settles within 20 mV at 10.25 us after the enable edge at
   ss_cold, and at 10.84 us at tt with high resistors and capacitors, against 9 us (own rows).
-  Over 30 seeds on the schematic it settles after 9 us in 18 seeds at ss_cold.
+  Over 30 seeds at ss_cold it settles at 9.8 to 16.9 us on the extracted filter (`signoff sim`
+  of the servo bench, outside CI).
 * A 5 mV step on stage 2's reference overshoots by up to 41% in the worst seed, against 20%
   (own row), in one hump with at most 3.75% swing back.

@@ -335,3 +335,9 @@ the benches. A reading of those changes by hand then added E1 to E5.
      - The range and interference rows are to run on short benches. The chain over
        mismatch seeds is a make target.
      - CI's time in the README. The short benches are not built yet.
+   * - F1
+     - At ss_cold, in one of twelve mismatch samples, stage 2 settles after dump falls and the
+       floating detector gates read the first 1 as 0.
+     - serious
+     - None yet; three attempts in the failure notes.
+     - first_symbol bench; make decode-first-one.

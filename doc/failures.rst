@@ -1300,3 +1300,57 @@ Fix
    record of the chain over mismatch leaves the open list, as it has now been run.
 Run
    ``make decode-mismatch`` and ``make crossed`` on this tree.
+
+Decode: the first 1 after the hold reads 0 at ss_cold under mismatch
+---------------------------------------------------------------------
+Symptom
+   Over twelve mismatch samples of the chain at ss_cold (1011 at 2 mV, 82 degrees, extracted
+   filter), the first 1 after the start-up hold ends 36.1 mV under the threshold in one sample,
+   which decodes it as 0, and 8.0 mV above it in another. The second sample keeps only 15.9
+   and 14.5 mV on its later 1s.
+Cause
+   Two causes, separated by rerunning both samples with more nodes saved and with their
+   netlists edited. In the first sample stage 2's output common mode is still 0.9 V above vcm
+   1.6 us before dump falls and comes down through vcm after it. The detector's gates float on
+   their coupling capacitors while dump is low, so they follow that swing and sit 0.15 to
+   0.25 V under their levels through the first symbol, and the squarer's tail leaves
+   saturation. The start-up race of pbias winds up the servos, and over mismatch the current
+   that the replicas set and the current of the loads differ by 2.05 uA sigma a stage (both
+   outputs, schematic, servo held), against the 2.5 uA that the fast loop can take. Most of
+   it comes from the load replica and its sink, one finger and a pair whose error the fixed
+   loads repeat 7.5 times. Stage 1 then settles on its servo, and each of its moves reaches
+   stage 2's gates through the couplers. In the second sample stage 1 runs at 3 uA a side and
+   its gain is 2.7 dB under that of a third sample. With the bias cell's mismatch removed the
+   same sample keeps 61.4 mV on its first 1 and 82.9 and 76.4 mV on its later ones, so the
+   bias cell's current error is the main part. Its unit current has 6% sigma at ss_cold over
+   30 seeds, and a 1's squared signal goes roughly with the cube of it.
+Fix
+   Not found. Three attempts, none landed:
+
+   1. The detector's gates returned to their levels through 800 kOhm all the time, in place
+      of 1 MOhm during dump, and the bias cell's devices at twice the area (unit sigma 4.4%,
+      start-up 1.52 us at ss_cold, the threshold device lengthened to keep its ratio). Over
+      twelve samples at ss_cold three first 1s read as 0 (-37.8, -11.3 and -4.0 mV). The
+      gates' level nodes are dragged by stage 2's swing and recover only on the detector's
+      bias current, and the resistors cost 10% of a 1 after a 0 in the detector margin bench.
+   2. The load replica and its sink as stacks of two fingers (1.08 uA sigma of the difference)
+      and the common-mode loads at half the load current. With the first attempt's detector
+      and bias, on the schematic with the extraction's node capacitances added, the first
+      symbol's gate offset stays under 14.4 mV in all 30 seeds at each corner, but the fast
+      loops then cross at 8.8 to 12.1 MHz with 32 to 44 degrees of margin at tt and ff_hot,
+      against 45.
+   3. The added half of the common-mode loads behind 500 kOhm and 1 pF, so that it does not
+      act at the fast loop's crossing. The fast loops keep 77 to 98 degrees at tt and ss_cold
+      (one reads -70.9 degrees at ff_hot, not traced), but the gate offset passes 30 mV in 8
+      of 30 seeds at ss_cold (221 mV at worst). With seven or eight of the twenty load
+      fingers on the fast loop instead, 2 and 0 seeds pass 30 mV, at nominal margins of 53 to
+      57 and 43 to 48 degrees at ff_hot.
+
+   The first symbol's gate offset (first_symbol bench) and the chain's first 1 stand on the
+   open list.
+Run
+   ``make decode-first-one`` on this tree, and the same twelve runs on the first attempt; the
+   chain's decks of the two samples rerun by hand with more nodes saved and with the bias
+   cell's devices at mult=10000; the first_symbol bench over 30 seeds and the cmfb bench
+   nominally, on scratch copies of the schematic with the extraction's node capacitances
+   added.

@@ -83,6 +83,7 @@ says so for these rows too.
 | overshoot and swing back after a 5 mV step on stage 2's reference, worst of 30 seeds, % (own rows, at most 20 and 5) | | 23.7, unmet; 2.4 | 40.95, unmet; 3.75 | cm_step bench |
 | stage-1 and stage-2 output common mode settled within 20 mV after the enable edge, us (own rows, at most 9) | 4.80; 8.33 | 7.21; 10.25, unmet | 3.11; 7.89 | servo bench |
 | worst 1 after a 0 at the low level and 0 after a 1 at the high level over 30 seeds, mV (own rows, at least 50) | 110.3; 55.4 | 82.7; 63.2 | 132.7; 32.2, unmet | detector_margin bench |
+| worst offset of the squarer's gates from their levels during the first symbol over 30 seeds, mV (own row, at most 30) | 43.8, unmet | 1107.6, unmet | 6.0 | first_symbol bench |
 
 The rows not listed here (the clock generator's rows, the stage's gains, the detector's
 residue and decisions) are judged at every corner by CI's `signoff run`, whose log prints them.
@@ -96,9 +97,13 @@ capacitance and rejection, cross-coupled mixer"). Against the four-path drawing,
 cross-coupled mixer takes a tone at 10 MHz from 6 dB below the carrier to 57 dB or more below.
 
 The loops hold 58 degrees or more in every seed at the locked corners and 69 degrees or more
-at the crossed ones (below). What stays open is in signoff/pending, which CI prints: stage 2's
-common mode settles late at ss_cold, a step on its reference overshoots in one hump, the 0
-after a 1 under mismatch at ff_hot keeps less than 50 mV in the detector margin bench, and
+at the crossed ones (below). What stays open is in signoff/pending, which CI prints. The
+decode fails at ss_cold in some mismatch samples: in one of twelve samples of the chain the
+first 1 after the start-up hold reads as 0 (below). Stage 2's common mode settles late at
+ss_cold and, in some samples, after dump first falls, while the detector's gates float on
+their coupling capacitors, and the first_symbol bench shows those gates up to 1.1 V from
+their levels at ss_cold. Also open: a step on stage 2's reference overshoots in one hump, the
+0 after a 1 under mismatch at ff_hot keeps less than 50 mV in the detector margin bench, and
 the node capacitance and the two stretch rows.
 
 ### Crossed corners
@@ -139,11 +144,21 @@ and 43.7 mV at ss_cold, where the first 1 after the hold falls under the detecto
 in two of the five seeds (43.7 and 46.5 mV). CI no longer runs three of these seeds at tt, for
 its time (Design failures, "CI: 64 minutes on 8 cores").
 
+`make decode-first-one` runs the same chain over twelve mismatch seeds at ss_cold, where stage 2
+settles last, with the row first_one_margin on the first 1 after the hold (the detector's
+50 mV rule). Its run on this machine on this tree took 19 minutes on six cores (104 CPU
+minutes) and fails, as recorded: sample 11 reads the first 1 as 0 (36.1 mV under the
+threshold), so the decode fails at ss_cold in some mismatch samples, and the first 1 keeps
+8.0, 43.7, 46.5 and 49.4 mV in four more. Sample 8 also keeps only 15.9 and 14.5 mV on its
+later 1s. The make target exits with an error while a sample misses. The causes and three
+attempts are in Design failures ("Decode: the first 1 after the hold reads 0 at ss_cold under
+mismatch").
+
 ### CPU time
 
 | Bench | Time of one run |
 |---|---|
-| chain | 26.0 to 29.3 min in CI; 20.1 to 21.8 CPU min at ss_cold and ff_hot with other runs beside it |
+| chain | 26.0 to 29.3 min in CI; 20.1 to 21.8 CPU min at ss_cold and ff_hot with other runs beside it; 8.6 CPU min a sample in make decode-first-one, six at a time |
 | rejection | 19.9 to 21.9 min in CI; 13.8 CPU min at tt beside other runs (16.0 without bypass) |
 | power | 22.8 min in CI; 15.9 CPU min at tt beside other runs |
 | model | 3.2 to 8.7 min in CI (the longest at tt, with the extracted filter's gain run); run twice, once more for the planted integrator fault |
@@ -159,6 +174,7 @@ its time (Design failures, "CI: 64 minutes on 8 cores").
 | detector_margin | 8 s a sample alone with bypass, 11 s without (90 samples) |
 | comparator | 10 s a sample alone, 10 to 26 s in CI (90 samples) |
 | stage_offset, error_tail | 3 to 4 s a sample (90 samples each) |
+| first_symbol | 4.5 CPU s a sample at ss_cold (93 runs) |
 | servo, noise, nodecap | a few seconds each |
 
 "In CI" is the time from a run's first file to its last in CI's run, with the macro's and the
@@ -216,6 +232,7 @@ chain takes about 20 minutes of one core. Other entries:
     make signoff                                      # signoff run on every configuration
     make crossed                                      # short benches at the crossed corners
     make decode-mismatch                              # the chain over five seeds a corner
+    make decode-first-one                             # the chain over twelve seeds at ss_cold
     make flow                                         # jamrel_ctrl through the stock flow
     make model-params                                 # the model's parameters at tt, for the logic bench
     make records                                      # the model's records at tt
