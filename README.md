@@ -158,13 +158,13 @@ mismatch").
 
 | Bench | Time of one run |
 |---|---|
-| chain | 26.0 to 29.3 min in CI; 20.1 to 21.8 CPU min at ss_cold and ff_hot with other runs beside it; 8.6 CPU min a sample in make decode-first-one, six at a time |
-| rejection | 19.9 to 21.9 min in CI; 13.8 CPU min at tt beside other runs (16.0 without bypass) |
-| power | 22.8 min in CI; 15.9 CPU min at tt beside other runs |
-| model | 3.2 to 8.7 min in CI (the longest at tt, with the extracted filter's gain run); run twice, once more for the planted integrator fault |
-| filter | 4.3 to 5.5 min in CI; 4.0 CPU min at tt |
+| chain | 9.9 to 11.0 min in CI (26.0 to 29.3 min in the run of commit d2112b8); 8.6 CPU min a sample in make decode-first-one, six at a time, on the machine of afdafe6's CI run |
+| rejection | 7.2 to 7.5 min in CI (19.9 to 21.9 min in the run of d2112b8); 13.8 CPU min at tt beside other runs on the slower machine (16.0 without bypass) |
+| power | 10.9 min in CI (22.8 min in the run of d2112b8) |
+| model | 1.3 to 2.7 min in CI (3.2 to 8.7 min in the run of d2112b8; the longest at tt, with the extracted filter's gain run); run twice, once more for the planted integrator fault |
+| filter | 1.8 to 2.2 min in CI (4.3 to 5.5 min in the run of d2112b8) |
 | flow | 2.7 min in CI |
-| powerdown | 2.6 min in CI |
+| powerdown | 1.6 min in CI (2.6 min in the run of d2112b8) |
 | clkgen, stage | about 3 CPU min each at tt (stage 2.9 with steps of up to 5 ns) |
 | logic | 1.4 min in CI |
 | detector | about 1 CPU min |
@@ -174,7 +174,7 @@ mismatch").
 | detector_margin | 8 s a sample alone with bypass, 11 s without (90 samples) |
 | comparator | 10 s a sample alone, 10 to 26 s in CI (90 samples) |
 | stage_offset, error_tail | 3 to 4 s a sample (90 samples each) |
-| first_symbol | 4.5 CPU s a sample at ss_cold (93 runs) |
+| first_symbol | 4.5 CPU s a sample at ss_cold (93 runs), on the machine of afdafe6's CI run |
 | servo, noise, nodecap | a few seconds each |
 
 "In CI" is the time from a run's first file to its last in CI's run, with the macro's and the
@@ -183,20 +183,16 @@ CPU time. Our own configuration runs at a lower priority beside them, so its tim
 not CPU times; theirs come from `signoff sim` runs on this machine, mostly with other runs
 beside them. Eight copies of a cut of the chain run at once took 1.3 times the CPU of two.
 
-CI's whole run on a clean clone with an empty HOME (commit d2112b8) took 2,502 s (42 minutes)
-on 8 cores and 324 CPU minutes, against an aim of 30 and a limit of 45 that the project set
-itself (CI's hard cap is 120). jamrel ended SIGNOFF PASS, jamrel_filter and jamrel_review
-SIGNOFF OPEN with every failure on the open list. The macro's configuration starts its eight
-longest runs together (the chain and rejection benches at each corner, power and powerdown),
-which end between 20 and 29 minutes in, and its three planted faults take about 10 minutes
-after its rows. The run of the commit before, with six of them and the rejection bench at
-ff_hot starting 20 minutes in, took 2,800 s; the one before that, whose planted logic fault
-no longer applied, 2,507 s; and the last one before this change 3,847 s (Design failures,
-"CI: 64 minutes on 8 cores"). Commit a1025d5, after it, moved the ngspice runner and the
-reader of printed figures of the cmfb, stage_offset and nodecap benches into the shared
-measurement code. Those three benches, rerun once at tt with `signoff sim`, gave the same
-figures (71.47 degrees, 106.2 fF, 3.46 mV from vcm), and the unit tests pass; CI was not run
-again on that commit.
+CI's whole run on a clean clone with an empty HOME (commit afdafe6) took 1,010 s (17 minutes)
+on 8 cores, against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap
+is 120). jamrel ended SIGNOFF PASS, jamrel_filter and jamrel_review SIGNOFF OPEN with every
+failure on the open list. Its figures are those of the run of commit d2112b8, whose circuits it
+shares, and it adds the first_symbol bench. The machine of this run was about 2.5 times faster
+on each bench: the run of d2112b8 took 2,502 s (324 CPU minutes), its eight longest runs (the
+chain and rejection benches at each corner, power and powerdown, started together) ending
+between 20 and 29 minutes in. The macro's three planted faults take about 3 minutes after its
+rows. The other CPU times in the table above that do not name CI come from runs on the slower
+machine.
 
 ## Ports
 
