@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build ctrl flow layout extract plot-layout test main chain filter sim signoff decode-mismatch decode-first-one \
+.PHONY: all build ctrl flow layout extract plot-layout test main chain filter sim signoff decode-mismatch \
 	crossed model-params records plots clean
 
 all: build
@@ -79,24 +79,19 @@ sim: build
 CONFIG ?= signoff/jamrel.toml
 
 # Records too long for CI, their results kept in the README, failures too
-# the chain over five mismatch seeds at each corner, the corners side by side
+# the chain over mismatch seeds, the corners side by side: five at tt and ff_hot, and twelve at
+# ss_cold, where stage 2 settles last and the first 1 after the hold is weakest
 decode-mismatch: build
 	mkdir -p build/records
 	pids=""; for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/records/jamrel_mismatch.toml chain --corner $$corner --samples 5 -j 3 \
+		samples=5; [ $$corner = ss_cold ] && samples=12; \
+		signoff sim signoff/records/jamrel_mismatch.toml chain --corner $$corner --samples $$samples -j 3 \
 			--out build/records/decode_mismatch_$$corner > build/records/decode_mismatch_$$corner.txt 2>&1 & \
 		pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/records/decode_mismatch_tt.txt build/records/decode_mismatch_ss_cold.txt \
 		build/records/decode_mismatch_ff_hot.txt; exit $$status
-
-# the chain over twelve mismatch seeds at ss_cold, for the first 1 after the hold
-decode-first-one: build
-	mkdir -p build/records
-	signoff sim signoff/records/jamrel_mismatch.toml chain --corner ss_cold --samples 12 -j 6 \
-		--out build/records/decode_first_one > build/records/decode_first_one.txt 2>&1; \
-		status=$$?; cat build/records/decode_first_one.txt; exit $$status
 
 # each block's short benches once at the corners that the locked ones leave out
 CROSSED := ss_hot ff_hot_low ff_cold_high tt_rc_high tt_rc_low

@@ -573,15 +573,12 @@ difference was not traced.
    :alt: filter response from 1 to 10 MHz
 
 The transistor chain over mismatch is a record too (`make decode-mismatch`: the chain bench at
-82 degrees of carrier phase, five fixed seeds at each corner, with the extracted filter). It
-decoded 1011 with no wrong bit in all 15 runs. The worst margins were 121.9 mV at tt and
-123.8 mV at ff_hot, both a 0, and 43.7 mV at ss_cold, the first 1 after the hold, which
-falls under 50 mV in two of the five seeds there (43.7 and 46.5 mV).
-
-The decode fails at ss_cold in some mismatch samples. `make decode-first-one` runs the same
-chain over twelve seeds at ss_cold: in one the first 1 after the hold ends 36.1 mV under the
-threshold and reads as 0, and four more keep 8.0, 43.7, 46.5 and 49.4 mV on it, under the
-detector's 50 mV rule (extracted filter, a run on this machine outside CI).
+82 degrees of carrier phase with the extracted filter, five fixed seeds at tt and ff_hot and
+twelve at ss_cold). The decode fails at ss_cold in some mismatch samples: in one of the twelve
+the first 1 after the hold ends 36.1 mV under the threshold and reads as 0, and four more keep
+8.0, 43.7, 46.5 and 49.4 mV on it, under the detector's 50 mV rule. At tt and ff_hot every bit
+decodes, with worst margins of 121.9 and 123.8 mV, both a 0. These are runs on this machine
+outside CI.
 
 Layout
 ------
@@ -615,7 +612,7 @@ These stand in signoff/pending, which CI prints, each with its best figure:
   37.1 nV/rtHz at tt against 30 nV/rtHz.
 * The decode fails at ss_cold in some mismatch samples. In one of twelve samples of the chain
   the first 1 after the start-up hold ends 36.1 mV under the threshold and reads as 0, and in
-  another it keeps 8.0 mV (make decode-first-one). Stage 2's common mode is still settling when
+  another it keeps 8.0 mV (make decode-mismatch). Stage 2's common mode is still settling when
   dump first falls, and the detector's gates, which float on their coupling capacitors while
   dump is low, follow it away from their levels (first_symbol bench, up to 1107.6 mV at
   ss_cold and 43.8 mV at tt against 30 mV). The bias cell's current error lowers a 1's signal

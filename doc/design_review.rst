@@ -340,4 +340,4 @@ the benches. A reading of those changes by hand then added E1 to E5.
        floating detector gates read the first 1 as 0.
      - serious
      - None yet; three attempts in the failure notes.
-     - first_symbol bench; make decode-first-one.
+     - first_symbol bench; make decode-mismatch.

@@ -1349,8 +1349,8 @@ Fix
    The first symbol's gate offset (first_symbol bench) and the chain's first 1 stand on the
    open list.
 Run
-   ``make decode-first-one`` on this tree, and the same twelve runs on the first attempt; the
-   chain's decks of the two samples rerun by hand with more nodes saved and with the bias
-   cell's devices at mult=10000; the first_symbol bench over 30 seeds and the cmfb bench
-   nominally, on scratch copies of the schematic with the extraction's node capacitances
+   The twelve runs at ss_cold of ``make decode-mismatch`` on this tree and on the first
+   attempt; the chain's decks of the two samples rerun by hand with more nodes saved and with
+   the bias cell's devices at mult=10000; the first_symbol bench over 30 seeds and the cmfb
+   bench nominally, on scratch copies of the schematic with the extraction's node capacitances
    added.

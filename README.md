@@ -136,29 +136,26 @@ wrong bit over the full turn of phase, offsets up to 50 kHz either way, or 45% a
 With flush the 0 after a 1 keeps 148.2 mV at 20 mV, where the four-path filter kept 16.9 mV.
 The datasheet gives the tables and plots, and where the model and the extracted filter part.
 
-`make decode-mismatch` runs the chain at 82 degrees of carrier phase over five mismatch seeds
-at each corner (15 runs of 20 to 24 CPU minutes, from signoff/records/jamrel_mismatch.toml).
-Its run on this machine on this tree took 62 minutes on eight cores beside other runs and
-decoded every bit of all 15 runs. The worst margins were 121.9 mV at tt, 123.8 mV at ff_hot
-and 43.7 mV at ss_cold, where the first 1 after the hold falls under the detector's 50 mV rule
-in two of the five seeds (43.7 and 46.5 mV). CI no longer runs three of these seeds at tt, for
-its time (Design failures, "CI: 64 minutes on 8 cores").
-
-`make decode-first-one` runs the same chain over twelve mismatch seeds at ss_cold, where stage 2
+`make decode-mismatch` runs the chain at 82 degrees of carrier phase over mismatch seeds from
+signoff/records/jamrel_mismatch.toml: five at tt and ff_hot, and twelve at ss_cold, where stage 2
 settles last, with the row first_one_margin on the first 1 after the hold (the detector's
-50 mV rule). Its run on this machine on this tree took 19 minutes on six cores (104 CPU
-minutes) and fails, as recorded: sample 11 reads the first 1 as 0 (36.1 mV under the
+50 mV rule). It exits with an error while a sample misses, and it does now. The twelve at
+ss_cold were run on this tree with the target's command at ss_cold, six at a time instead of
+three (19 minutes, 104 CPU minutes): sample 11 reads the first 1 as 0 (36.1 mV under the
 threshold), so the decode fails at ss_cold in some mismatch samples, and the first 1 keeps
 8.0, 43.7, 46.5 and 49.4 mV in four more. Sample 8 also keeps only 15.9 and 14.5 mV on its
-later 1s. The make target exits with an error while a sample misses. The causes and three
-attempts are in Design failures ("Decode: the first 1 after the hold reads 0 at ss_cold under
-mismatch").
+later 1s. The causes and three attempts are in Design failures ("Decode: the first 1 after
+the hold reads 0 at ss_cold under mismatch"). The five at tt and ff_hot come from the target's
+run with five seeds a corner on the tree before this change, whose circuits are the same
+(62 minutes on eight cores beside other runs): no wrong bit, worst margins 121.9 mV at tt and
+123.8 mV at ff_hot. CI no longer runs three of these seeds at tt, for its time (Design
+failures, "CI: 64 minutes on 8 cores").
 
 ### CPU time
 
 | Bench | Time of one run |
 |---|---|
-| chain | 9.9 to 11.0 min in CI (26.0 to 29.3 min in the run of commit d2112b8); 8.6 CPU min a sample in make decode-first-one, six at a time, on the machine of afdafe6's CI run |
+| chain | 9.9 to 11.0 min in CI (26.0 to 29.3 min in the run of commit d2112b8); 8.6 CPU min a sample at ss_cold in make decode-mismatch, six at a time, on the machine of afdafe6's CI run |
 | rejection | 7.2 to 7.5 min in CI (19.9 to 21.9 min in the run of d2112b8); 13.8 CPU min at tt beside other runs on the slower machine (16.0 without bypass) |
 | power | 10.9 min in CI (22.8 min in the run of d2112b8) |
 | model | 1.3 to 2.7 min in CI (3.2 to 8.7 min in the run of d2112b8; the longest at tt, with the extracted filter's gain run); run twice, once more for the planted integrator fault |
@@ -227,8 +224,7 @@ chain takes about 20 minutes of one core. Other entries:
     make sim CONFIG=signoff/jamrel_review.toml BENCH=clkgen
     make signoff                                      # signoff run on every configuration
     make crossed                                      # short benches at the crossed corners
-    make decode-mismatch                              # the chain over five seeds a corner
-    make decode-first-one                             # the chain over twelve seeds at ss_cold
+    make decode-mismatch                              # the chain over mismatch seeds, twelve at ss_cold
     make flow                                         # jamrel_ctrl through the stock flow
     make model-params                                 # the model's parameters at tt, for the logic bench
     make records                                      # the model's records at tt
