@@ -180,16 +180,17 @@ CPU time. Our own configuration runs at a lower priority beside them, so its tim
 not CPU times; theirs come from `signoff sim` runs on this machine, mostly with other runs
 beside them. Eight copies of a cut of the chain run at once took 1.3 times the CPU of two.
 
-CI's whole run on a clean clone with an empty HOME (commit afdafe6) took 1,010 s (17 minutes)
-on 8 cores, against an aim of 30 and a limit of 45 that the project set itself (CI's hard cap
-is 120). jamrel ended SIGNOFF PASS, jamrel_filter and jamrel_review SIGNOFF OPEN with every
-failure on the open list. Its figures are those of the run of commit d2112b8, whose circuits it
-shares, and it adds the first_symbol bench. The machine of this run was about 2.5 times faster
-on each bench: the run of d2112b8 took 2,502 s (324 CPU minutes), its eight longest runs (the
-chain and rejection benches at each corner, power and powerdown, started together) ending
-between 20 and 29 minutes in. The macro's three planted faults take about 3 minutes after its
-rows. The other CPU times in the table above that do not name CI come from runs on the slower
-machine.
+CI's whole run on a fresh clone with an empty HOME and the shared lock beside it (commit
+19215ea) took 1,071 s (18 minutes) on 8 cores and 138 CPU minutes, against an aim of 30 and a
+limit of 45 that the project set itself (CI's hard cap is 120). jamrel ended SIGNOFF PASS,
+jamrel_filter and jamrel_review SIGNOFF OPEN with every failure on the open list, and the lock
+check passed in all three. Its figures are those of the run of commit d2112b8, whose circuits
+it shares, and it adds the first_symbol bench; the run of afdafe6 (1,010 s, no lock beside it)
+gave every figure the same. The machine of these runs was about 2.5 times faster on each bench:
+the run of d2112b8 took 2,502 s (324 CPU minutes), its eight longest runs (the chain and
+rejection benches at each corner, power and powerdown, started together) ending between 20
+and 29 minutes in. The macro's three planted faults take about 3 minutes after its rows. The
+other CPU times in the table above that do not name CI come from runs on the slower machine.
 
 ## Ports
 
